@@ -64,8 +64,8 @@ run. Only the typical corner is closed in this first circuit.
 | soft-start level (project) | 0.9 to 1.4 V | 1.01 to 1.10 V | met, every corner |
 | power-down current (project) | at most 1 uA | 0.17 uA | met, every corner |
 
-The loop table beside the simulated margins is in docs/design.md and docs/looptable.md; the design
-review table is doc/design_review.rst; design failures and their fixes are in docs/failures.md.
+The loop table beside the simulated margins is in doc/design.md and doc/looptable.md; the design
+review table is doc/design_review.rst; design failures and their fixes are in doc/failures.md.
 
 ## Running it
 
@@ -80,7 +80,7 @@ make test     # tests of the project's own measurement code and the device-ratin
 ```
 
 `make signoff` runs the whole sign-off at every corner (about 4 minutes on 8 cores), and `make looptable`
-regenerates docs/looptable.md.
+regenerates doc/looptable.md.
 
 | Folder | Contents |
 |---|---|
