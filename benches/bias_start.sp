@@ -32,7 +32,14 @@ xss_load ss 0 cap_cmim w=3.65u l=3.65u m=1
 .save v(vin) v(pd_pin) v(ss) v(supply_level) i(vcell) i(vsource_probe0) i(vsource_probe1) i(vsink_probe0)
 
 .control
-tran 10n 100u 0 50n
+* NO OPERATING POINT
+* The run starts unpowered, with every node at 0 V (uic). An operating point at 0 V input has
+* nodes held by leakage alone, which ngspice does not find at the cold corners.
+tran 10n 100u 0 50n uic
+if $sim_status ne 0
+  echo "bias_start: transient failed"
+  quit
+end
 let length_time = length(time)
 let time_end = time[length_time - 1]
 if time_end lt 99.9e-6

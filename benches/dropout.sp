@@ -27,7 +27,16 @@ cdecoupling vout 0 {cload}
 .save v(vout) v(vin)
 
 .control
+* NO TRANSIENT FALLBACK
+* A zero step turns off ngspice's transient operating point, which is not a DC solution: an
+* operating point that Newton, gmin and source stepping cannot find then fails the run.
+optran 0 1 1 0 10u 0
+
 tran 100n 730u 0 100n
+if $sim_status ne 0
+  echo "dropout: transient failed, with no operating point or with the time step too small"
+  quit
+end
 let length_time = length(time)
 let time_end = time[length_time - 1]
 if time_end lt 729.9e-6

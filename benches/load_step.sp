@@ -20,10 +20,19 @@ vprofile profile 0 pwl(0 1e-4 30u 1e-4 31u 2e-2 50u 2e-2 51u 1e-4)
 bload vout 0 i=v(profile)*tanh(max(v(vout), 0)/0.05)
 cdecoupling vout 0 {cload}
 
-.save v(vout)
+.save v(vout) v(xdut.gate)
 
 .control
+* NO TRANSIENT FALLBACK
+* A zero step turns off ngspice's transient operating point, which is not a DC solution: an
+* operating point that Newton, gmin and source stepping cannot find then fails the run.
+optran 0 1 1 0 10u 0
+
 tran 10n 70u 0 20n
+if $sim_status ne 0
+  echo "load_step: transient failed, with no operating point or with the time step too small"
+  quit
+end
 let length_time = length(time)
 let time_end = time[length_time - 1]
 if time_end lt 69.9e-6
@@ -32,11 +41,35 @@ if time_end lt 69.9e-6
 end
 
 meas tran settled avg v(vout) from=28u to=30u
+if settled lt 1.08 or settled gt 1.32
+  echo "load_step: output at $&settled V before the step, out of regulation"
+  quit
+end
 meas tran lowest min v(vout) from=30u to=50u
 meas tran highest max v(vout) from=50u to=70u
 let undershoot_mv = (settled - lowest)*1000
 let vout_max_v = highest
 echo "undershoot_mv = $&undershoot_mv"
 echo "vout_max_v = $&vout_max_v"
+
+* GATE SLEW
+* Largest change over any 200 ns, falling in the step's window and rising in the release's. A
+* shorter interval reads the gate's 10 ns kinks as VOUT rings back, not its slew; 200 ns is a fifth
+* of the load's edge, so 2 V/us moves the gate 0.4 V within it.
+linearize v(xdut.gate)
+let gate = v(xdut.gate)
+let sample = time[1] - time[0]
+let span = floor(200e-9/sample + 0.5)
+let last = length(gate) - 1
+let change = gate[span, last] - gate[0, last - span]
+let step_first = floor(30e-6/sample + 0.5)
+let release_first = floor(50e-6/sample + 0.5)
+let falling = -change[step_first, release_first - span]
+let rising = change[release_first, last - span]
+let gate_slew_down_v_us = vecmax(falling)/(span*sample)*1e-6
+let gate_slew_up_v_us = vecmax(rising)/(span*sample)*1e-6
+
+echo "gate_slew_down_v_us = $&gate_slew_down_v_us"
+echo "gate_slew_up_v_us = $&gate_slew_up_v_us"
 .endc
 .end

@@ -27,21 +27,46 @@ cload vsns 0 {cload}
 .control
 set num_threads=1
 save v(vout) v(vsns) i(vprobe) i(vinject)
+
+* NO TRANSIENT FALLBACK
+* A zero step turns off ngspice's transient operating point, which is not a DC solution: an
+* operating point that Newton, gmin and source stepping cannot find then fails the run.
+optran 0 1 1 0 10u 0
+
 op
-let sense = v(vsns)
-if sense > 1.1 and sense < 1.3
-  set wr_singlescale
-  set wr_vecnames
-  * voltage injection
-  ac dec 50 10 10g
-  wrdata loop_voltage_injection.txt v(vout) i(vprobe) v(vout,vsns) i(vinject)
-  * current injection
-  alter @vprobe[acmag] = 0
-  alter @iinject[acmag] = 1
-  ac dec 50 10 10g
-  wrdata loop_current_injection.txt v(vout) i(vprobe) v(vout,vsns) i(vinject)
-else
-  echo "loop: sense node at $&sense V does not regulate, no loop data written"
+if $sim_status ne 0
+  echo "loop: no operating point without the transient fallback, no loop data written"
+  quit
 end
+
+* REGULATION AT THE OPERATING POINT
+* Within 1% of 1.2 V: a pass device near dropout still holds the output within a few percent,
+* with a loop gain that is no longer the regulator's.
+let sense = v(vsns)
+if sense lt 1.188 or sense gt 1.212
+  echo "loop: sense node at $&sense V, not within 1% of 1.2 V, no loop data written"
+  quit
+end
+echo "loop: sense node at $&sense V"
+
+set wr_singlescale
+set wr_vecnames
+* VOLTAGE INJECTION
+ac dec 50 10 10g
+if $sim_status ne 0
+  echo "loop: voltage injection failed, no loop data written"
+  quit
+end
+wrdata loop_voltage_injection.txt v(vout) i(vprobe) v(vout,vsns) i(vinject)
+
+* CURRENT INJECTION
+alter @vprobe[acmag] = 0
+alter @iinject[acmag] = 1
+ac dec 50 10 10g
+if $sim_status ne 0
+  echo "loop: current injection failed, no loop data written"
+  quit
+end
+wrdata loop_current_injection.txt v(vout) i(vprobe) v(vout,vsns) i(vinject)
 .endc
 .end

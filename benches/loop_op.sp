@@ -17,7 +17,13 @@ cload vout 0 {cload}
 
 .control
 set num_threads=1
+* NO TRANSIENT FALLBACK
+optran 0 1 1 0 10u 0
 op
+if $sim_status ne 0
+  echo "loop_op: no operating point without the transient fallback, none printed"
+  quit
+end
 let sense = v(vout)
 if sense > 1.1 and sense < 1.3
   let rdiv = v(vsns) / i(vsense)

@@ -21,8 +21,16 @@ cdecoupling vout 0 {cload}
 .save v(vout)
 
 .control
+* NO OPERATING POINT
+* The run starts unpowered, with every node at 0 V (uic). An operating point at 0 V input has
+* nodes held by leakage alone, which ngspice does not find at the cold corners.
+
 * FAST RAMP
-tran 20n 30u 0 50n
+tran 20n 30u 0 50n uic
+if $sim_status ne 0
+  echo "power_up: fast transient failed"
+  quit
+end
 let fast_length = length(time)
 let fast_end = time[fast_length - 1]
 if fast_end lt 29.9e-6
@@ -38,7 +46,11 @@ set fast_peak = "$&fast_highest"
 * SLOW RAMP
 alterparam ramp=1m
 reset
-tran 200n 1.02m 0 1u
+tran 200n 1.02m 0 1u uic
+if $sim_status ne 0
+  echo "power_up: slow transient failed"
+  quit
+end
 let slow_length = length(time)
 let slow_end = time[slow_length - 1]
 if slow_end lt 1.0199e-3

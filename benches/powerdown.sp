@@ -3,13 +3,14 @@ Notavo power-down current after running
 .include src/notavo.spice
 
 * SUPPLY, REFERENCE AND POWER DOWN
-* Regulates from 1 us to 21 us, then stays powered down.
-vsupply supply 0 {vdd}
+* The input ramps from 0 in 10 us with PD high; the regulator runs from 20 us to 40 us and then stays
+* powered down.
+vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vin 1
 vreference reference 0 {vref}
 rreference reference vref 10k
 creference vref 0 10p
-vpower_down pd_source 0 pwl(0 {vdd} 1u {vdd} 1.01u 0 21u 0 21.01u {vdd})
+vpower_down pd_source 0 pwl(0 0 10u {vdd} 20u {vdd} 20.01u 0 40u 0 40.01u {vdd})
 rpower_down pd_source pd 1k
 
 * The output pin's own current is the pass and feedforward leakage, read before the sense tie.
@@ -22,19 +23,32 @@ vout_sense vout_force vout 0
 bload vout 0 i={iload}*tanh(max(v(vout), 0)/0.05)
 cdecoupling vout 0 {cload}
 
-.save i(vin_sense) i(vout_sense)
+.save v(vout) i(vin_sense) i(vout_sense)
 
 .control
-tran 20n 40u 0 100n
+* NO OPERATING POINT
+* The run starts unpowered, with every node at 0 V (uic), so that no operating point is needed.
+tran 20n 60u 0 100n uic
+if $sim_status ne 0
+  echo "powerdown: transient failed"
+  quit
+end
 let length_time = length(time)
 let time_end = time[length_time - 1]
-if time_end lt 39.9e-6
+if time_end lt 59.9e-6
   echo "powerdown: transient stopped early at $&time_end s"
   quit
 end
 
-meas tran input_current avg i(vin_sense) from=36u to=40u
-meas tran output_current avg i(vout_sense) from=36u to=40u
+* RUNNING BEFORE POWER-DOWN
+meas tran running avg v(vout) from=38u to=40u
+if running lt 1.08 or running gt 1.32
+  echo "powerdown: output at $&running V before power-down, not regulating"
+  quit
+end
+
+meas tran input_current avg i(vin_sense) from=56u to=60u
+meas tran output_current avg i(vout_sense) from=56u to=60u
 let pd_vin_ua = input_current*1e6
 let pd_branch_ua = (input_current - output_current)*1e6
 echo "pd_vin_ua = $&pd_vin_ua"

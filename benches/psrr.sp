@@ -20,19 +20,33 @@ bload vout 0 i={iload}*tanh(max(v(vout), 0)/0.05)
 cdecoupling vout 0 {cload}
 
 .control
+* NO TRANSIENT FALLBACK
+* A zero step turns off ngspice's transient operating point, which is not a DC solution: an
+* operating point that Newton, gmin and source stepping cannot find then fails the run.
+optran 0 1 1 0 10u 0
+
 op
+if $sim_status ne 0
+  echo "psrr: no operating point without the transient fallback"
+  quit
+end
 let vout_op = v(vout)
-if vout_op gt 1.1 and vout_op lt 1.3
-  ac lin 1 1k 1k
-  let ratio = mag(v(vout)/v(vin))
-  if ratio gt 0
-    let psrr_db = -20*log10(ratio)
-    echo "psrr_db = $&psrr_db"
-  else
-    echo "psrr: no ripple reaches the output, check the bench"
-  end
+if vout_op lt 1.188 or vout_op gt 1.212
+  echo "psrr: output at $&vout_op V at the operating point, not within 1% of 1.2 V"
+  quit
+end
+
+ac lin 1 1k 1k
+if $sim_status ne 0
+  echo "psrr: small-signal run failed"
+  quit
+end
+let ratio = mag(v(vout)/v(vin))
+if ratio gt 0
+  let psrr_db = -20*log10(ratio)
+  echo "psrr_db = $&psrr_db"
 else
-  echo "psrr: operating point does not regulate, output at $&vout_op V"
+  echo "psrr: no ripple reaches the output, check the bench"
 end
 .endc
 .end

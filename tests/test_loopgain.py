@@ -40,12 +40,12 @@ def loopgain(folder):
     return result, figures
 
 
-def run_bench(folder, params):
-    """The loop bench on the ideal loop, as signoff would run it."""
+def run_bench(folder, params, circuit=CASES / "two_pole.spice"):
+    """The loop bench on an ideal loop, as signoff would run it."""
     deck = DECK.read_text()
     include = ".include src/notavo.spice"
     assert include in deck
-    deck = deck.replace(include, f".include {CASES / 'two_pole.spice'}")
+    deck = deck.replace(include, f".include {circuit}")
     extra = "".join(f".param {name}={value}\n" for name, value in params.items())
     body, end = deck.rsplit(".end", 1)
     folder.mkdir(parents=True, exist_ok=True)
@@ -113,13 +113,18 @@ def two_pole(tmp_path_factory):
     return folder
 
 
+def analytic_gain_db(gain, poles, frequency):
+    return 20 * math.log10(gain / math.prod(math.hypot(1, frequency / p) for p in poles))
+
+
 def test_two_pole_loop_through_bench(two_pole):
     crossover, margin = analytic_crossover(DC_GAIN, [POLE1_HZ, POLE2_HZ])
     result, figures = loopgain(two_pole)
     assert result.returncode == 0, result.stderr
     assert figures["pm_deg"] == pytest.approx(margin, abs=0.3)
     assert figures["ugf_hz"] == pytest.approx(crossover, rel=0.01)
-    assert list(figures) == ["pm_deg", "ugf_hz"]
+    assert figures["gain_10hz_db"] == pytest.approx(analytic_gain_db(DC_GAIN, [POLE1_HZ, POLE2_HZ], 10), abs=0.01)
+    assert list(figures) == ["pm_deg", "ugf_hz", "gain_10hz_db"]
 
 
 def test_bench_load_capacitance_reaches_sense_node(tmp_path):
@@ -133,11 +138,32 @@ def test_bench_load_capacitance_reaches_sense_node(tmp_path):
     assert figures["ugf_hz"] == pytest.approx(crossover, rel=0.01)
 
 
-def test_bench_writes_nothing_when_not_regulating(tmp_path):
-    result = run_bench(tmp_path, {"vdd": 1.8, "vref": 0.3})
-    assert "does not regulate" in result.stdout
+# The ideal loop holds VSNS at 2 vref x 1000/1001: 0.1% low
+@pytest.mark.parametrize("vref", [0.3, 0.6075, 0.5935])
+def test_bench_writes_nothing_when_not_regulating(tmp_path, vref):
+    result = run_bench(tmp_path, {"vdd": 1.8, "vref": vref})
+    assert "not within 1% of 1.2 V" in result.stdout
     assert not (tmp_path / VOLTAGE_RUN).exists()
     assert not (tmp_path / CURRENT_RUN).exists()
+    result, figures = loopgain(tmp_path)
+    assert result.returncode != 0
+    assert figures == {}
+
+
+@pytest.mark.parametrize("vref", [0.6058, 0.5952])
+def test_bench_runs_within_one_percent(tmp_path, vref):
+    result = run_bench(tmp_path, {"vdd": 1.8, "vref": vref})
+    assert "not within" not in result.stdout
+    result, figures = loopgain(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["gain_10hz_db"] == pytest.approx(60.0, abs=0.01)
+
+
+def test_bench_refuses_transient_operating_point(tmp_path):
+    result = run_bench(tmp_path, {"vdd": 1.8, "vref": 0.6}, circuit=CASES / "no_operating_point.spice")
+    assert "no operating point without the transient fallback" in result.stdout
+    assert "Transient op started" not in result.stdout + result.stderr
+    assert not (tmp_path / VOLTAGE_RUN).exists()
     result, figures = loopgain(tmp_path)
     assert result.returncode != 0
     assert figures == {}
@@ -171,6 +197,7 @@ def test_one_pole_reads_ninety_degrees():
     # T = 100 / (1 + s / (2 pi 1 kHz)), written by hand at 2 points a decade
     result, figures = loopgain(CASES / "one_pole")
     assert result.returncode == 0, result.stderr
+    assert figures["gain_10hz_db"] == pytest.approx(analytic_gain_db(100, [1e3], 10), abs=0.001)
     assert figures["pm_deg"] == pytest.approx(90 + math.degrees(math.atan(1 / math.sqrt(100**2 - 1))), abs=0.05)
     assert figures["ugf_hz"] == pytest.approx(1e3 * math.sqrt(100**2 - 1), rel=1e-3)
 
@@ -225,6 +252,25 @@ def test_worst_gain_margin_over_phase_crossings(tmp_path, near, far):
     assert result.returncode == 0, result.stderr
     assert figures["gm_db"] == pytest.approx(10.0, abs=1e-6)
     assert figures["pm_deg"] == pytest.approx(30.0, abs=1e-6)
+
+
+def test_gain_between_grid_points(tmp_path):
+    # Gain falls 20 dB a decade from 50 dB at 3.16 Hz: 40 dB at 10 Hz, which lies between points
+    grid = np.logspace(0.5, 10, 380)
+    assert not np.any(np.isclose(grid, 10.0, rtol=1e-3))
+    write_runs(tmp_path, grid, shaped_loop(grid, [(10**0.5, 50), (1e10, -140)], [(10**0.5, -90), (1e10, -90)]))
+    result, figures = loopgain(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["gain_10hz_db"] == pytest.approx(40.0, abs=1e-6)
+
+
+def test_grid_above_ten_hertz_fails(tmp_path):
+    grid = np.logspace(1.5, 10, 426)
+    write_runs(tmp_path, grid, 1e3 / (1 + 1j * grid / 1e3))
+    result, figures = loopgain(tmp_path)
+    assert result.returncode != 0
+    assert figures == {}
+    assert "10 Hz lies outside the grid" in result.stderr
 
 
 @pytest.mark.parametrize("level_db, side", [(-10.0, "below"), (10.0, "above")])

@@ -13,6 +13,10 @@ PROBE_VOLTAGE = "v(vout,vsns)"
 INJECTED_CURRENT = "i(vinject)"
 COLUMNS = [NODE_VOLTAGE, PROBE_CURRENT, PROBE_VOLTAGE, INJECTED_CURRENT]
 MINIMUM_ROWS = 10
+# Low-frequency loop gain is read here: a regulator near dropout has little of it left
+LOW_FREQUENCY_HZ = 10.0
+# Relative slack on the grid's ends, for frequencies printed with rounding
+GRID_TOLERANCE = 1e-6
 # Injections are ideal sources of 1 and 0: anything else is a different run
 INJECTION_TOLERANCE = 1e-6
 
@@ -128,6 +132,19 @@ def at(vector, i, fraction):
     return vector[i] + fraction * (vector[i + 1] - vector[i])
 
 
+def gain_at_db(frequency, t, at_hz):
+    """|T| in dB at one frequency, linear in log frequency between the grid's points."""
+    low = frequency[0] * (1 - GRID_TOLERANCE)
+    high = frequency[-1] * (1 + GRID_TOLERANCE)
+    if not low <= at_hz <= high:
+        raise LoopError(
+            f"{at_hz:.3g} Hz lies outside the grid from {frequency[0]:.3g} to {frequency[-1]:.3g} Hz"
+        )
+    at_hz = min(max(at_hz, frequency[0]), frequency[-1])
+    gain_db = 20 * np.log10(np.abs(t))
+    return float(np.interp(math.log10(at_hz), np.log10(frequency), gain_db))
+
+
 def margins(frequency, t):
     log_frequency = np.log10(frequency)
     gain_db = 20 * np.log10(np.abs(t))
@@ -174,6 +191,7 @@ def main():
         raise LoopError("the two runs have different frequency grids")
 
     t = loop_gain(voltage_run, current_run)
+    low_frequency_gain = gain_at_db(frequency, t, LOW_FREQUENCY_HZ)
     phase_margin, gain_margin, unity_frequency, unity_frequencies, phase_margins = margins(frequency, t)
     listing = ", ".join(f"{f:.4g} Hz at {m:.1f} deg" for f, m in zip(unity_frequencies, phase_margins))
     print(f"loop: unity-gain crossings {listing}")
@@ -183,6 +201,7 @@ def main():
     else:
         print(f"gm_db = {gain_margin:.2f}")
     print(f"ugf_hz = {unity_frequency:.4g}")
+    print(f"gain_10hz_db = {low_frequency_gain:.2f}")
 
 
 if __name__ == "__main__":
