@@ -34,3 +34,25 @@ def test_bad_printout_fails(name):
                             capture_output=True, text=True)
     assert result.returncode == 1
     assert "loop_points:" in result.stderr
+
+
+# DEVICE TABLES OF PASS_OP
+
+def test_device_tables():
+    dev = loop_points.devices(CASES / "pass_op_tt.log")
+    assert set(dev) == {"pass", "lvp", "casc", "stage", "sink", "mirror"}
+    # pass device: current read from the bench, rising with VSG; 22 gate levels at 1.8 V
+    assert len(dev["pass"]["current"]) == 22
+    assert dev["pass"]["current"][0] == pytest.approx(1.32204e-08)
+    assert dev["pass"]["current"][21] == pytest.approx(0.0624883)
+    assert dev["pass"]["gm"][21] == pytest.approx(0.123624)
+    assert dev["lvp"]["current"][1] == pytest.approx(1e-6)
+    assert dev["lvp"]["gm"][1] == pytest.approx(2.66075e-05)
+    assert dev["stage"]["cgg"][0] == pytest.approx(9.32599e-15)
+
+
+@pytest.mark.parametrize("name", ["pass_op_garbled.log", "pass_op_gap.log", "pass_op_failed.log", "absent.log",
+                                  "good.txt"])
+def test_bad_device_printout_fails(name):
+    with pytest.raises(loop_points.PointsError):
+        loop_points.devices(CASES / name)

@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import looptable  # noqa: E402
+import loop_points  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "looptable"
 
@@ -99,3 +100,195 @@ def test_simulated_columns_must_match(name):
                              str(CASES / name)], capture_output=True, text=True)
     assert result.returncode == 1
     assert result.stdout == ""
+
+
+# GRID MODEL
+
+DEVICES = CASES / "pass_op_tt.log"
+
+
+def elements(**change):
+    """A loop whose chapter-5 figures are far apart: wp1 0.1 rad/s, wp2 1.5e6 rad/s, everything else
+    above 1e9 rad/s, so that it is a two-pole loop with DC gain a0."""
+    e = dict(gm1=45e-6, gma=1e-2, gm2=1e-2, gmf=0.0, g1=1e-9, g2=1e-5, cx=1e-15, c1=1e-13, cgd2=0.0,
+             gmpt=1e-3, gds=1e-3, cgate=1e-12, cgd=0.0, cl=1e-9, cm=10e-12, cff=0.0, rhalf=1e3,
+             fast_gm=0.0, fast_cc=0.0, fast_cg=1e-12, fast_rg=1e6)
+    e.update(change)
+    return e
+
+
+def two_pole_of(e):
+    rout = 1 / (e["gds"] + 1 / (2 * e["rhalf"]))
+    a0 = 0.5 * e["gm1"] / e["g1"] * e["gm2"] / e["g2"] * e["gmpt"] * rout
+    wp1 = e["g1"] * e["g2"] / (e["gm2"] * e["cm"])
+    wp2 = 1 / (rout * e["cl"])
+    # crossing of a0 / ((1 + s/wp1)(1 + s/wp2)) with wp1 far below it
+    w = wp2 * math.sqrt((-1 + math.sqrt(1 + 4 * (a0 * wp1 / wp2) ** 2)) / 2)
+    return a0, 180 - 90 - math.degrees(math.atan(w / wp2)), w / (2 * math.pi)
+
+
+def test_grid_dc_gain_is_eq_5_5():
+    e = elements()
+    a0, _, _ = two_pole_of(e)
+    t = looptable.return_ratio(e, np.array([1e-7]))[0]
+    assert t.real == pytest.approx(a0, rel=1e-3)
+    assert abs(t.imag) < 1e-3 * a0
+
+
+def test_grid_two_pole_margin():
+    e = elements()
+    _, pm, crossing = two_pole_of(e)
+    assert 45 < pm < 60
+    found, at = looptable.margin(looptable.FREQUENCY, looptable.return_ratio(e, looptable.FREQUENCY))
+    assert found == pytest.approx(pm, abs=0.5)
+    assert at == pytest.approx(crossing, rel=0.02)
+
+
+def test_grid_twice_gm1_loses_margin():
+    _, pm, _ = two_pole_of(elements())
+    found, _ = looptable.margin(looptable.FREQUENCY,
+                                looptable.return_ratio(elements(gm1=90e-6), looptable.FREQUENCY))
+    assert found < pm - 8
+
+
+def test_feedforward_adds_to_the_main_path():
+    # DC: T = beta gm1 r1 (gmf + gm2 r2 gmPT) rout; a swapped feedforward sign would subtract
+    e = elements(gmf=5e-3)
+    rout = 1 / (e["gds"] + 1 / (2 * e["rhalf"]))
+    expected = 0.5 * e["gm1"] / e["g1"] * (e["gmf"] + e["gm2"] / e["g2"] * e["gmpt"]) * rout
+    assert looptable.return_ratio(e, np.array([1e-4]))[0].real == pytest.approx(expected, rel=1e-3)
+
+
+def test_cff_lifts_divider_to_one():
+    # far above 1/(R Cff) the divider passes VSNS whole: twice the loop gain of beta = 1/2
+    f = np.array([1e5])
+    plain = looptable.return_ratio(elements(cl=1e-12, rhalf=1e6), f)[0]
+    lifted = looptable.return_ratio(elements(cl=1e-12, rhalf=1e6, cff=100e-12), f)[0]
+    assert abs(lifted) / abs(plain) == pytest.approx(2, rel=0.02)
+
+
+def test_fast_path_closes_a_negative_loop():
+    # GATE pull-down from VSNS through Cc, onto C_G: at high frequency the loop sees fast_gm Cc/(Cc+C_G)
+    # stage 1 and stage 2 are off, so g2 alone holds GATE; VOUT: gds plus the divider
+    e = elements(gm1=1e-12, gm2=1e-12, fast_gm=1e-3, fast_cc=1e-12, fast_cg=1e-12, fast_rg=1e9, cl=1e-12,
+                 gds=1e-4, cgate=1e-15, g2=1e-6, cm=1e-15)
+    t = looptable.return_ratio(e, np.array([1e3]))[0]
+    rout = 1 / (e["gds"] + 1 / (2 * e["rhalf"]))
+    # Cc onto C_G halves VSNS above 1 / (R_G (Cc + C_G)) = 80 Hz
+    expected = e["fast_gm"] * 0.5 / e["g2"] * e["gmpt"] * rout
+    assert t.real > 0
+    assert abs(t) == pytest.approx(expected, rel=0.02)
+
+
+def grid_devices():
+    return {"tt": loop_points.devices(DEVICES)}
+
+
+SET = dict(tail=2e-6, cm=1e-12, fold=2e-6, fold_ratio=1 / 1000, stage=8e-6, stage_ratio=1 / 1000, ff=2e-6,
+           cown=20e-12, cff=0.0)
+
+
+def test_tracking_currents():
+    d = looptable.design(**SET)
+    i = looptable.currents(d, 1e-3, 1.0)
+    # pass current: load + divider (1.2 V on 156 kOhm) + 12 uA sink - 2 uA of feedforward
+    assert i["pass"] == pytest.approx(1e-3 + 1.2 / 156e3 + 10e-6)
+    assert i["fold"] == pytest.approx(2e-6 + i["pass"] / 1000)
+    assert i["stage"] == pytest.approx(8e-6 + i["pass"] / 1000)
+    assert i["half"] == pytest.approx(1e-6)
+
+
+def test_constraints_known_answers():
+    dev = grid_devices()
+    d = looptable.design(**SET)
+    k = looptable.constraints(d, dev, "tt")
+    assert k["fall"] == pytest.approx(2e-6 / 1e-12)
+    assert k["gm1"] == pytest.approx(2.66075e-05, rel=1e-6)
+    # ea at no load: tail, two folding branches, stage 2, feedforward, sink, sense copies and the rest
+    idle = looptable.currents(d, 0.0, 1.0)
+    expected = 2e-6 + 2 * idle["fold"] + idle["stage"] + 2e-6 + 12e-6 + 2 * idle["pass"] / 1000 + 4e-6
+    assert k["ea"] == pytest.approx(expected)
+    # at 10 mA: pair, fixed sinks (3 uA), tracking sinks and mirror (I_pass / 1000 and 2 uA + I_pass / 1000)
+    track = (10e-3 + 1.2 / 156e3 + 10e-6) / 1000
+
+    def gm(kind, current):
+        return looptable.interpolate(dev["tt"][kind], "gm", current, kind)
+
+    gm1 = 2.66075e-05
+    variance = (2 * 2.2e-9 ** 2 / 20e-12 + (gm("sink", 3e-6) / gm1) ** 2 * 2 * 7e-9 ** 2 / 192e-12
+                + (gm("sink", track) / gm1) ** 2 * 2 * 7e-9 ** 2 / 192e-12
+                + (gm("mirror", 2e-6 + track) / gm1) ** 2 * 2 * 4.5e-9 ** 2 / 200e-12)
+    assert k["sigma"] == pytest.approx(math.sqrt(variance) / 0.6, rel=1e-9)
+    assert math.sqrt(2 * 2.2e-9 ** 2 / 20e-12) == pytest.approx(0.696e-3, rel=1e-3)
+
+
+def test_tracking_mismatch_counts_at_the_accuracy_point():
+    dev = grid_devices()
+    low = looptable.constraints(looptable.design(**SET), dev, "tt")["sigma"]
+    high = looptable.constraints(looptable.design(**dict(SET, fold_ratio=1 / 100)), dev, "tt")["sigma"]
+    large = looptable.constraints(looptable.design(**dict(SET, fold_ratio=1 / 100, track_area=1000e-12)),
+                                  dev, "tt")["sigma"]
+    assert high > 2 * low
+    assert low < large < high
+
+
+@pytest.mark.parametrize("first, second", [(1e-12, 2e-12), (2e-12, 1e-12)])
+def test_search_finds_the_better_set_in_either_order(first, second):
+    dev = grid_devices()
+    fixed = dict(SET, tail=8e-6, stage=12e-6, fold_ratio=1 / 300)
+    grid = dict((name, [value]) for name, value in fixed.items())
+    grid["cm"] = [first, second]
+    (pm, d, _), checked, feasible = looptable.search(dev, grid)
+    each = [looptable.worst_margin(looptable.design(**dict(fixed, cm=cm)), dev)[0] for cm in (first, second)]
+    assert checked == 2 and feasible == 2
+    assert abs(each[0] - each[1]) > 1
+    assert pm == pytest.approx(max(each))
+    assert d["cm"] == (first, second)[each.index(max(each))]
+
+
+@pytest.mark.parametrize("change", [{"colour": 1.0}, {"cm": -1e-12}, {"tail": math.nan}, {"tail": 0.0}])
+def test_bad_design_fails(change):
+    with pytest.raises(looptable.TableError):
+        looptable.design(**dict(SET, **change))
+
+
+def test_missing_design_parameter_fails():
+    values = dict(SET)
+    del values["cown"]
+    with pytest.raises(looptable.TableError):
+        looptable.design(**values)
+
+
+def test_outside_the_bench_fails():
+    dev = grid_devices()
+    with pytest.raises(looptable.TableError):
+        looptable.small_signal(looptable.design(**dict(SET, stage_ratio=1.0)), dev, "tt", 2e-2, 0.0)
+
+
+def run_grid(*arguments):
+    return subprocess.run([sys.executable, str(ROOT / "tools" / "looptable.py"), "--grid", *arguments],
+                          capture_output=True, text=True)
+
+
+def test_grid_table_prints():
+    chosen = ",".join(f"{name}={value}" for name, value in SET.items())
+    result = run_grid(f"tt={DEVICES}", "--set", chosen)
+    assert result.returncode == 0, result.stderr
+    rows = [line for line in result.stdout.splitlines() if line.startswith("| tt |")]
+    assert len(rows) == 15
+    assert rows[0].startswith("| tt | 0 | 0 |")
+
+
+@pytest.mark.parametrize("arguments", [
+    ["tt=" + str(CASES / "absent.log"), "--set", "tail=2e-6"],
+    ["typical=" + str(DEVICES), "--set", "tail=2e-6"],
+    ["tt=" + str(DEVICES), "--set", "tail=two"],
+    ["tt=" + str(DEVICES), "--set", "tail=2e-6"],
+    ["tt=" + str(DEVICES), "--set"],
+    [],
+])
+def test_grid_bad_input_fails(arguments):
+    result = run_grid(*arguments)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "looptable:" in result.stderr

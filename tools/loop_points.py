@@ -1,4 +1,5 @@
-"""Loop-table operating points from the loop_op bench's printout, one CSV row per corner and load."""
+"""Loop-table operating points: the loop_op bench's printout as CSV rows, and the pass_op bench's device tables."""
+import math
 import re
 import sys
 
@@ -60,6 +61,82 @@ def point(corner, iload, cload, v):
         "gmpt": v["gm_pass"], "rds": 1 / v["gds_pass"], "rdiv": v["rdiv"],
         "cgs": v["cgs_pass"], "cgd": v["cgd_pass"], "cout": COUT,
     }
+
+
+# DEVICE TABLES
+# The pass_op bench prints each kind's figures at rising current, numbered from 0.
+PASS = ("vsg", "ids", "gm", "gds", "cgs", "cgd", "cgb")
+KINDS = {
+    "lvp": ("gm", "gds", "cdd"),
+    "casc": ("gm", "gds", "css", "cdd"),
+    "stage": ("gm", "gds", "cgg", "cgd", "cdd"),
+    "sink": ("gm", "gds", "cdd"),
+    "mirror": ("gm", "gds", "cdd"),
+}
+FIGURE = re.compile(r"^([a-z]+)_([a-z]+)(\d+) = (\S+)$")
+
+
+def read_figures(path):
+    """The bench's 'name = number' lines of one run, by kind, quantity and index."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise PointsError(f"{path}: cannot read ({error.strerror})")
+    figures = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if line.startswith("pass_op:"):
+            raise PointsError(f"{path}: the bench did not finish: {line}")
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        kind, name, index, value = match.groups()
+        try:
+            figures[(kind, name, int(index))] = float(value)
+        except ValueError:
+            raise PointsError(f"{path}: line {number}: {value} is not a number")
+    if not figures:
+        raise PointsError(f"{path}: no figure of pass_op")
+    return figures
+
+
+def table(figures, kind, names, current, where):
+    """One kind's columns at rising, positive current; a gap or a missing quantity fails."""
+    count = 1 + max((i for k, _, i in figures if k == kind), default=-1)
+    if count < 3:
+        raise PointsError(f"{where}: fewer than three points of {kind}")
+    columns = {}
+    for name in names:
+        column = []
+        for i in range(count):
+            if (kind, name, i) not in figures:
+                raise PointsError(f"{where}: no {kind}_{name}{i}")
+            column.append(figures[(kind, name, i)])
+        columns[name] = column
+    columns["current"] = current if current is not None else columns.pop("ids")
+    if len(columns["current"]) != count:
+        raise PointsError(f"{where}: {kind} has {count} points against {len(columns['current'])} currents")
+    for name, column in columns.items():
+        if not all(math.isfinite(x) for x in column):
+            raise PointsError(f"{where}: {kind} {name} is not finite")
+    return columns
+
+
+def devices(path):
+    """Pass device (ids against VSG) and ea device kinds (against the forced current) of one corner."""
+    figures = read_figures(path)
+    found = {"pass": table(figures, "pass", PASS, None, path)}
+    if any(b <= a for a, b in zip(found["pass"]["current"], found["pass"]["current"][1:])):
+        raise PointsError(f"{path}: pass current does not rise with VSG")
+    count = 1 + max((i for k, _, i in figures if k == "ea"), default=-1)
+    current = [figures.get(("ea", "i", i)) for i in range(count)]
+    if count < 3 or None in current or any(b <= a for a, b in zip(current, current[1:])):
+        raise PointsError(f"{path}: ea device currents missing or not rising")
+    for kind, names in KINDS.items():
+        found[kind] = table(figures, kind, names, current, path)
+    for kind, columns in found.items():
+        if any(x <= 0 for x in columns["gm"] + columns["gds"]):
+            raise PointsError(f"{path}: {kind} has a gm or gds that is not positive")
+    return found
 
 
 def main(argv):

@@ -1,10 +1,16 @@
-"""Hand loop table: the NAFFC regulator's poles, zero and phase margin from operating points."""
+"""Hand loop table: the NAFFC regulator's poles, zero and phase margin from operating points,
+and the grid model of the load-tracking loop with its search."""
 import csv
+import itertools
 import math
 import re
 import sys
+from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop_points  # noqa: E402
 
 # One row per corner and load point, every value in SI units
 FIELDS = [
@@ -122,9 +128,431 @@ def read_simulated(path):
     return found
 
 
+# GRID MODEL
+# The second loop: stage currents with a fixed part and a part that tracks the pass current
+# (a sense copy I_pass / N, mirrored), solved node by node at every grid point and corner.
+
+LOADS = (0.0, 1e-4, 1e-3, 5e-3, 2e-2)
+CLOADS = (0.0, 20e-12, 100e-12)
+# Corner of the passives: rppd sheet 234, 260, 286 Ohm; cap_cmim area and parasitics x0.9, 1, 1.1
+CORNER_PASSIVES = {"tt": (1.0, 1.0), "ss_cold": (1.1, 1.1), "ss_hot": (1.1, 1.1), "ff_cold": (0.9, 0.9)}
+BETA = 0.5
+VREF = 0.6
+VOUT = VREF / BETA
+R_HALF = 78e3  # three 1 x 100 um rppd strips at 260 Ohm
+C_FB = 0.13e-12  # input device's gate and wire on FB
+WIRE_X = 4e-15
+WIRE_N1 = 5e-15
+WIRE_GATE = 40e-15
+WIRE_VOUT = 40e-15
+SENSE_RATIO = 1000  # N of the sense copy; only the ratios below enter the loop
+EA_OTHER = 4e-6  # cascode bias and ripple feedforward branches
+PASS_LEAK = 1e-6  # pass device at VSG = 0, ff_hot
+# Constraints
+PM_MIN = 45.0
+SLEW_MIN = 2e6  # V/s
+SLEW_LOAD = 1e-4  # the load step's light end, where the tracking currents are least
+GM1_MIN = 20e-6
+EA_MAX = 50e-6
+SIGMA_MAX = 0.006
+ACCURACY_LOAD = 10e-3
+# Mismatch: A_VT in V m, areas in m^2 (the kinds' W/L at the budget's area)
+A_VT = {"lvp": 2.2e-9, "hvp": 4.5e-9, "hvn": 7.0e-9}
+AREA_PAIR = 20e-12
+AREA_SINK = 192e-12
+AREA_MIRROR = 200e-12
+
+DESIGN_KEYS = ("tail", "fold", "fold_ratio", "stage", "stage_ratio", "ff", "ff_ratio", "cm", "cown", "cff",
+               "sink", "track_area", "fast_gm", "fast_cc", "fast_cg", "fast_rg")
+DESIGN_DEFAULTS = {"ff_ratio": 0.0, "sink": 12e-6, "track_area": AREA_SINK,
+                   "fast_gm": 0.0, "fast_cc": 0.0, "fast_cg": 1e-12, "fast_rg": 1e6}
+
+
+def design(**values):
+    """A complete parameter set: every key known, every value finite and not negative."""
+    unknown = [key for key in values if key not in DESIGN_KEYS]
+    if unknown:
+        raise TableError(f"unknown design parameter {' '.join(unknown)}")
+    full = dict(DESIGN_DEFAULTS, **values)
+    missing = [key for key in DESIGN_KEYS if key not in full]
+    if missing:
+        raise TableError(f"design parameter missing: {' '.join(missing)}")
+    for key, value in full.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise TableError(f"design parameter {key} = {value} is out of range")
+    for key in ("tail", "cm", "track_area"):
+        if full[key] <= 0:
+            raise TableError(f"design parameter {key} must be positive")
+    return full
+
+
+def interpolate(columns, name, current, what):
+    """A device quantity at a current, log-log between the bench's points; never extrapolated."""
+    x = columns["current"]
+    if not x[0] <= current <= x[-1]:
+        raise TableError(f"{what} at {current:.3g} A is outside the bench's {x[0]:.3g} to {x[-1]:.3g} A")
+    return float(np.exp(np.interp(math.log(current), np.log(x), np.log(np.abs(columns[name])))))
+
+
+def currents(d, iload, res):
+    """Pass current and stage currents at one load: fixed part plus ratio x pass current."""
+    divider = VOUT / (2 * R_HALF * res)
+    # the feedforward sources its current into VOUT, so the pass device carries that much less
+    ipass = (iload + divider + d["sink"] - d["ff"]) / (1 + d["ff_ratio"])
+    if ipass <= 0:
+        raise TableError(f"no pass current at {iload} A: the feedforward outruns divider and sink")
+    return {
+        "pass": ipass,
+        "fold": d["fold"] + d["fold_ratio"] * ipass,
+        "stage": d["stage"] + d["stage_ratio"] * ipass,
+        "ff": d["ff"] + d["ff_ratio"] * ipass,
+        "half": d["tail"] / 2,
+    }
+
+
+def small_signal(d, dev, corner, iload, cload):
+    """Every element of the small-signal loop at one grid point."""
+    res, cap = CORNER_PASSIVES[corner]
+    i = currents(d, iload, res)
+    sink = i["fold"] + i["half"]
+
+    def at(kind, name, current):
+        return interpolate(dev[corner][kind], name, current, f"{corner} {kind} {name}")
+
+    gma = at("casc", "gm", i["fold"])
+    # folded cascode's output: cascoded sink and pair below N1, cascoded PMOS mirror above
+    g1 = (at("casc", "gds", i["fold"]) * (at("sink", "gds", sink) + at("lvp", "gds", i["half"])) / gma
+          + at("mirror", "gds", i["fold"]) ** 2 / at("mirror", "gm", i["fold"]))
+    return {
+        "i": i,
+        "gm1": at("lvp", "gm", i["half"]),
+        "gma": gma,
+        "gm2": at("stage", "gm", i["stage"]),
+        "gmf": at("stage", "gm", i["ff"]) if i["ff"] > 0 else 0.0,
+        "g1": g1,
+        "g2": at("stage", "gds", i["stage"]) + at("mirror", "gds", i["stage"]),
+        "cx": at("sink", "cdd", sink) + at("casc", "css", i["fold"]) + at("lvp", "cdd", i["half"]) + WIRE_X,
+        "c1": (at("stage", "cgg", i["stage"]) + (at("stage", "cgg", i["ff"]) if i["ff"] > 0 else 0.0)
+               + at("casc", "cdd", i["fold"]) + at("mirror", "cdd", i["fold"]) + WIRE_N1),
+        "cgd2": at("stage", "cgd", i["stage"]),
+        "gmpt": at("pass", "gm", i["pass"]),
+        "gds": at("pass", "gds", i["pass"]),
+        "cgate": at("pass", "cgs", i["pass"]) + at("pass", "cgb", i["pass"]) + WIRE_GATE,
+        "cgd": at("pass", "cgd", i["pass"]),
+        "cl": cload + d["cown"] * cap + WIRE_VOUT,
+        "cm": d["cm"] * cap,
+        "cff": d["cff"] * cap,
+        "rhalf": R_HALF * res,
+        "fast_gm": d["fast_gm"], "fast_cc": d["fast_cc"] * cap, "fast_cg": d["fast_cg"], "fast_rg": d["fast_rg"],
+    }
+
+
+# Nodes of the loop; the probe sits between FORCE (pass drain, feedforward) and SENSE (divider, fast path)
+X, N1, GATE, FORCE, SENSE, FB, FAST = range(7)
+PORTS = [FORCE, SENSE]
+
+
+def admittance(e):
+    """Conductance and capacitance matrices: KCL at each node, currents leaving it."""
+    g = np.zeros((7, 7))
+    c = np.zeros((7, 7))
+
+    def branch(m, a, b, value):
+        m[a, a] += value
+        m[b, b] += value
+        m[a, b] -= value
+        m[b, a] -= value
+
+    def shunt(m, a, value):
+        m[a, a] += value
+
+    def source(leaving, entering, control, value):
+        """Current value x v(control) leaves node 'leaving' and enters node 'entering' (None: ground)."""
+        if leaving is not None:
+            g[leaving, control] += value
+        if entering is not None:
+            g[entering, control] -= value
+
+    # stage 1: half of gm1 vFB reaches X directly, half reaches N1 through the PMOS mirror
+    source(X, None, FB, e["gm1"] / 2)
+    source(N1, None, FB, e["gm1"] / 2)
+    # cascode gma from N1 into X; Cm from GATE into X (the negative active feedback)
+    source(N1, X, X, -e["gma"])
+    shunt(c, X, e["cx"])
+    branch(c, X, GATE, e["cm"])
+    shunt(g, N1, e["g1"])
+    shunt(c, N1, e["c1"])
+    # stage 2 pulls GATE down with gm2 vN1
+    source(GATE, None, N1, e["gm2"])
+    shunt(g, GATE, e["g2"])
+    branch(c, N1, GATE, e["cgd2"])
+    shunt(c, GATE, e["cgate"])
+    # pass device sources -gmPT vGATE into VOUT; feedforward sources gmf vN1
+    source(None, FORCE, GATE, -e["gmpt"])
+    source(None, FORCE, N1, e["gmf"])
+    shunt(g, FORCE, e["gds"])
+    branch(c, GATE, FORCE, e["cgd"])
+    shunt(c, FORCE, e["cl"])
+    # divider with Cff across its upper half
+    branch(g, SENSE, FB, 1 / e["rhalf"])
+    branch(c, SENSE, FB, e["cff"])
+    shunt(g, FB, 1 / e["rhalf"])
+    shunt(c, FB, C_FB)
+    # fast path: VSNS through Cc onto C_G and R_G, and a GATE pull-down of fast_gm from there
+    branch(c, SENSE, FAST, e["fast_cc"])
+    shunt(c, FAST, e["fast_cg"])
+    shunt(g, FAST, 1 / e["fast_rg"])
+    source(GATE, None, FAST, -e["fast_gm"])
+    return g, c
+
+
+def return_ratio(e, frequency):
+    """Loop gain at the probe, T = (yfs + ysf) / (yff + yss) of the two-port seen from FORCE and SENSE
+    (Tian's loop gain, as the loop bench measures it): positive at DC for negative feedback."""
+    g, c = admittance(e)
+    s = 2j * np.pi * np.asarray(frequency)[:, None, None]
+    y = g[None] + s * c[None]
+    inner = [n for n in range(7) if n not in PORTS]
+    yii = y[:, inner][:, :, inner]
+    yip = y[:, inner][:, :, PORTS]
+    ypi = y[:, PORTS][:, :, inner]
+    port = y[:, PORTS][:, :, PORTS] - ypi @ np.linalg.solve(yii, yip)
+    return (port[:, 0, 1] + port[:, 1, 0]) / (port[:, 0, 0] + port[:, 1, 1])
+
+
+def chapter5(e):
+    """Eqs. 5-5 to 5-9 with this loop's elements, and the high-frequency crossover estimate."""
+    rout = 1 / (e["gds"] + 1 / (2 * e["rhalf"]))
+    a3 = e["gmpt"] * rout
+    c2 = e["cgate"] + e["cgd"] * (1 + a3)
+    return {
+        "a3": a3, "c2": c2,
+        "a0": BETA * e["gm1"] / e["g1"] * e["gm2"] / e["g2"] * a3,
+        "wp1": e["g1"] * e["g2"] / (e["gm2"] * e["cm"]),
+        "wp2": 1 / (rout * e["cl"]),
+        "wz": 1 / (e["cm"] / e["gma"] + (c2 + e["cm"]) * e["gmf"] / (e["gm2"] * e["gmpt"])),
+        "w0": math.sqrt(e["gma"] * e["gm2"] / (e["c1"] * c2)),
+        "wc": BETA * e["gm1"] / e["cl"] * (e["gmpt"] / e["gma"] + (1 + c2 / e["cm"]) * e["gmf"] / e["gm2"]),
+    }
+
+
+FREQUENCY = np.logspace(0, 10, 401)
+
+
+def point_margin(d, dev, corner, iload, cload):
+    e = small_signal(d, dev, corner, iload, cload)
+    pm, crossing = margin(FREQUENCY, return_ratio(e, FREQUENCY))
+    return pm, crossing, e
+
+
+def constraints(d, dev, corner):
+    """Slew both ways, gm1, input-referred offset at the accuracy point and ea current at no load."""
+    res, cap = CORNER_PASSIVES[corner]
+    step = small_signal(d, dev, corner, SLEW_LOAD, 0.0)
+    fall = d["tail"] / (d["cm"] * cap)
+    rise = min(step["i"]["stage"] / (step["cgate"] + step["cgd"] + step["cm"]),
+               (step["i"]["fold"] + step["i"]["half"]) / step["cm"])
+    accurate = currents(d, ACCURACY_LOAD, res)
+    fixed_sink = d["fold"] + accurate["half"]
+    track = d["fold_ratio"] * accurate["pass"]
+
+    def gm(kind, current):
+        return interpolate(dev[corner][kind], "gm", current, f"{corner} {kind} gm") if current > 0 else 0.0
+
+    gm1 = gm("lvp", accurate["half"])
+    variance = (2 * A_VT["lvp"] ** 2 / AREA_PAIR
+                + (gm("sink", fixed_sink) / gm1) ** 2 * 2 * A_VT["hvn"] ** 2 / AREA_SINK
+                + (gm("sink", track) / gm1) ** 2 * 2 * A_VT["hvn"] ** 2 / d["track_area"]
+                + (gm("mirror", accurate["fold"]) / gm1) ** 2 * 2 * A_VT["hvp"] ** 2 / AREA_MIRROR)
+    idle = currents(d, 0.0, res)
+    ea = (d["tail"] + 2 * idle["fold"] + idle["stage"] + idle["ff"] + d["sink"]
+          + 2 * idle["pass"] / SENSE_RATIO + EA_OTHER)
+    return {
+        "fall": fall, "rise": rise, "gm1": gm1,
+        "sigma": math.sqrt(variance) / VREF,
+        "ea": ea,
+        "balance": VOUT / (2 * R_HALF * res) + d["sink"] - 2 * (d["ff"] + PASS_LEAK),
+    }
+
+
+def violations(d, dev):
+    """What a set breaks, besides the margin, at any corner."""
+    found = []
+    for corner in dev:
+        k = constraints(d, dev, corner)
+        if k["fall"] < SLEW_MIN:
+            found.append(f"{corner}: GATE falls at {k['fall'] / 1e6:.2f} V/us")
+        if k["rise"] < SLEW_MIN:
+            found.append(f"{corner}: GATE rises at {k['rise'] / 1e6:.2f} V/us")
+        if k["gm1"] < GM1_MIN:
+            found.append(f"{corner}: gm1 {k['gm1'] * 1e6:.1f} uS")
+        if k["sigma"] > SIGMA_MAX:
+            found.append(f"{corner}: offset sigma {k['sigma'] * 100:.2f} % of VOUT")
+        if k["ea"] > EA_MAX:
+            found.append(f"{corner}: ea {k['ea'] * 1e6:.0f} uA at no load")
+        if k["balance"] < 0:
+            found.append(f"{corner}: divider and sink below twice the feedforward and leakage")
+    return found
+
+
+POINTS = [(corner, iload, cload) for corner in CORNER_PASSIVES for cload in CLOADS for iload in LOADS]
+
+
+def worst_margin(d, dev, floor=-math.inf, order=None):
+    """Smallest margin over the grid; stops at the first point below floor (then the result is a bound)."""
+    order = order if order is not None else [p for p in POINTS if p[0] in dev]
+    worst = (math.inf, None)
+    for point in order:
+        pm = point_margin(d, dev, *point)[0]
+        if pm < worst[0]:
+            worst = (pm, point)
+            if pm < floor:
+                break
+    return worst
+
+
+# Refined around the best of a coarser grid (tail 2 to 8 uA, Cm 1 to 4 pF, ratios 0 to 1/100, Cown 20 and
+# 50 pF), whose best sat on its edges at 12 deg.
+GRID = {
+    "tail": [8e-6, 12e-6, 16e-6],
+    "cm": [2e-12, 3e-12, 4e-12, 6e-12],
+    "fold": [1e-6, 2e-6],
+    "fold_ratio": [1 / 100, 1 / 50],
+    "stage": [12e-6, 16e-6],
+    "stage_ratio": [1 / 300, 1 / 100, 1 / 50],
+    "ff": [0.0, 2e-6],
+    "ff_ratio": [0.0],
+    "cown": [50e-12, 100e-12],
+    "cff": [0.0, 5e-12, 10e-12],
+    "track_area": [1000e-12, 2000e-12],
+}
+
+
+def search(dev, grid=GRID, fixed=None):
+    """Plain grid: the set with the best worst-case margin among those that break no constraint."""
+    names = list(grid)
+    order = [p for p in POINTS if p[0] in dev]
+    best = (-math.inf, None, None)
+    checked = feasible = 0
+    for values in itertools.product(*(grid[name] for name in names)):
+        d = design(**dict(fixed or {}, **dict(zip(names, values))))
+        checked += 1
+        # a set whose currents leave the bench's range, or whose loop never crosses unity, is no candidate
+        try:
+            if violations(d, dev):
+                continue
+            feasible += 1
+            pm, point = worst_margin(d, dev, floor=best[0], order=order)
+        except TableError:
+            continue
+        # the point that sank this set goes first for the next one
+        order.remove(point)
+        order.insert(0, point)
+        if pm > best[0]:
+            best = (pm, d, point)
+    if best[1] is None:
+        raise TableError(f"no set of the {checked} in the grid meets the constraints")
+    return best, checked, feasible
+
+
+def grid_row(d, dev, corner, iload, cload):
+    pm, crossing, e = point_margin(d, dev, corner, iload, cload)
+    t = chapter5(e)
+    hz = 1 / (2 * math.pi)
+    return [
+        corner, f"{iload * 1e3:g}", f"{cload * 1e12:g}",
+        f"{e['gmpt'] * 1e3:.3g}", f"{t['a3']:.0f}", f"{t['c2'] * 1e12:.1f}",
+        f"{e['gma'] * 1e6:.0f}", f"{e['gm2'] * 1e6:.0f}", f"{e['gmf'] * 1e6:.0f}",
+        f"{t['wp1'] * hz:.3g}", f"{t['wp2'] * hz / 1e3:.3g}", f"{t['wz'] * hz / 1e3:.3g}",
+        f"{t['w0'] * hz / 1e6:.3g}", f"{t['wc'] * hz / 1e6:.3g}",
+        f"{crossing / 1e6:.3g}", f"{pm:.0f}",
+    ]
+
+
+GRID_HEADER = ["corner", "load (mA)", "C load (pF)", "gmPT (mS)", "A3", "C2 (pF)", "gma (uS)", "gm2 (uS)",
+               "gmf (uS)", "p1 (Hz)", "p2 (kHz)", "z (kHz)", "w0 (MHz)", "wc est. (MHz)", "crossover (MHz)",
+               "pm (deg)"]
+
+
+def describe(d):
+    def tracked(fixed, ratio):
+        return f"{d[fixed] * 1e6:g} uA" + (f" + I_pass/{1 / d[ratio]:.0f}" if d[ratio] else "")
+
+    text = (f"tail {d['tail'] * 1e6:g} uA, Cm {d['cm'] * 1e12:g} pF, folding branches {tracked('fold', 'fold_ratio')}"
+            f" each, stage 2 {tracked('stage', 'stage_ratio')}, feedforward {tracked('ff', 'ff_ratio')}, "
+            f"Cown {d['cown'] * 1e12:g} pF, Cff {d['cff'] * 1e12:g} pF, minimum-load sink {d['sink'] * 1e6:g} uA, "
+            f"tracking devices {d['track_area'] * 1e12:g} um2 a branch")
+    if d["fast_gm"]:
+        text += (f", fast path {d['fast_gm'] * 1e6:g} uS from {d['fast_cc'] * 1e12:g} pF onto "
+                 f"{d['fast_cg'] * 1e12:g} pF and {d['fast_rg'] / 1e3:g} kOhm")
+    return text
+
+
+def read_devices(arguments):
+    dev = {}
+    for argument in arguments:
+        corner, equals, path = argument.partition("=")
+        if not equals or corner not in CORNER_PASSIVES:
+            raise TableError(f"{argument}: not CORNER=PASS_OP_LOG with a corner of {' '.join(CORNER_PASSIVES)}")
+        try:
+            dev[corner] = loop_points.devices(path)
+        except loop_points.PointsError as error:
+            raise TableError(str(error))
+    if not dev:
+        raise TableError("no pass_op run given")
+    return dev
+
+
+def grid_table(d, dev):
+    lines = ["| " + " | ".join(GRID_HEADER) + " |", "|" + "---|" * len(GRID_HEADER)]
+    for point in POINTS:
+        if point[0] in dev:
+            lines.append("| " + " | ".join(grid_row(d, dev, *point)) + " |")
+    return lines
+
+
+def grid_main(arguments):
+    """--grid CORNER=LOG ... [--set name=value,...]: search the grid, or evaluate one set."""
+    chosen = None
+    if "--set" in arguments:
+        at = arguments.index("--set")
+        try:
+            chosen = dict((name, float(value)) for name, _, value in
+                          (item.partition("=") for item in arguments[at + 1].split(",")))
+        except (IndexError, ValueError):
+            raise TableError("--set wants name=value,name=value")
+        arguments = arguments[:at] + arguments[at + 2:]
+    dev = read_devices(arguments)
+    lines = []
+    if chosen is None:
+        (pm, d, point), checked, feasible = search(dev)
+        lines.append(f"Grid search: {checked} sets, {feasible} within the constraints; "
+                     f"best worst-case margin {pm:.1f} deg at {point[0]}, {point[1] * 1e3:g} mA, "
+                     f"{point[2] * 1e12:g} pF.")
+    else:
+        d = design(**chosen)
+        pm, point = worst_margin(d, dev)
+        lines.append(f"Given set: worst-case margin {pm:.1f} deg at {point[0]}, {point[1] * 1e3:g} mA, "
+                     f"{point[2] * 1e12:g} pF.")
+    lines += ["", f"Set: {describe(d)}.", ""]
+    for corner in dev:
+        k = constraints(d, dev, corner)
+        worst = min(point_margin(d, dev, corner, i, c)[0] for i in LOADS for c in CLOADS)
+        lines.append(f"- {corner}: worst pm {worst:.1f} deg; GATE fall {k['fall'] / 1e6:.2f} V/us, rise "
+                     f"{k['rise'] / 1e6:.2f} V/us; gm1 {k['gm1'] * 1e6:.1f} uS; offset sigma "
+                     f"{k['sigma'] * 100:.2f} % of VOUT; ea {k['ea'] * 1e6:.1f} uA at no load")
+    broken = violations(d, dev)
+    if broken:
+        lines.append("- constraints broken: " + "; ".join(broken))
+    lines.append("")
+    lines += grid_table(d, dev)
+    print("\n".join(lines))
+
 def main(argv):
+    if len(argv) > 1 and argv[1] == "--grid":
+        return grid_main(argv[2:])
     if len(argv) not in (2, 3):
-        raise TableError("usage: looptable.py POINTS.csv [LOOP_PRINTOUT]")
+        raise TableError("usage: looptable.py POINTS.csv [LOOP_PRINTOUT] | looptable.py --grid CORNER=PASS_OP_LOG ...")
     points = read_points(argv[1])
     simulated = read_simulated(argv[2]) if len(argv) == 3 else None
     header = HEADER + (["sim crossover (MHz)", "sim pm (deg)"] if simulated else [])
