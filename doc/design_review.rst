@@ -1,9 +1,10 @@
 Design review
 =============
 
-Two rounds of cases were found in the plan by reading it, before and alongside the first circuit. The
-first (R1 to R11) worked cases through the plan's loop, start-up, headroom and budgets; the second (S1 to S5) read the plan and the
-specification again. Each case below held for the plan. Status is that of the schematic at typical unless
+Three rounds of cases were found by reading. The first (R1 to R11) worked cases through the plan's
+loop, start-up, headroom and budgets before any circuit existed; the second (S1 to S5) read the plan
+and the specification again; the third (F1 to F11) read the first whole regulator's netlists, benches,
+sign-off logs and one load-step waveform. Each case below held for the plan. Status is that of the schematic at typical unless
 a corner is named; rows still missed stand in signoff/pending with their figures.
 
 .. list-table::
@@ -116,3 +117,69 @@ a corner is named; rows still missed stand in signoff/pending with their figures
        and 3.3 V at every corner
      - powerdown_current and powerdown_branches rows
      - met at tt (0.17 uA)
+   * - F1
+     - Load step at tt, 100 pF: VOUT collapses for about 2 us and the release peaks at 1.80 V; GATE moves at 0.36 V/us
+     - high
+     - GATE slew of at least 2 V/us both ways from a small Cm, class-AB stage 2 or a fast path; load_step prints the slew. Tracking and fast paths were tried (doc/design.md, variants 1 to 6); none holds the loop and the slew together yet
+     - gate_slew_down and gate_slew_up rows on load_step; undershoot and overshoot_release rows
+     - open
+   * - F2
+     - pm at 0 to 1 mA with 100 pF: 28 to 30 deg with fixed currents
+     - high
+     - load-tracking folding current: 45.0 to 121.8 deg at all 15 tt points on the schematic (variant 2), not yet in the cell because GATE loses its slew; grid model (make looptable) shows no linear set reaching 45 deg with the slew constraint
+     - pm row; doc/looptable.md; doc/design.md
+     - open
+   * - F3
+     - ss_cold at 1.5 V: no operating point regulates
+     - high
+     - headroom stack written out at 1.48 V (doc/design.md): 1.52 V with the degeneration, 1.35 V without; the undegenerated pair comes with the next error amplifier
+     - function, loop and psrr rows at ss_cold
+     - open
+   * - F4
+     - Operating points at ss_cold and ff_cold found only by the transient fallback
+     - high
+     - every bench turns the fallback off (optran with a zero step) and prints no figure when the operating point or an analysis fails
+     - every bench; the fallback is refused at ss_cold and in the 3.3 V slow and cold crossing
+     - fixed in the benches; ss_cold open
+   * - F5
+     - Enable at ss_cold 23.6 us: Cr plate rr charged to VIN in power-down
+     - high
+     - power-down pull-downs on f1, f2, rr and rr2; enable, accuracy and power-up start from VIN ramped with PD high
+     - enable rows at every corner
+     - fixed: 17.1 us at ss_cold
+   * - F6
+     - VIN ramped to 3.3 V with PD high lifts f1 to 2.5 V against a grounded thin-oxide gate
+     - high
+     - f1 and f2 held low in power-down; lv_stress bench ramps VIN 0 to 3.3 V in 10 us and steps it 1.5 to 3.3 V in 1 us with PD high
+     - lv_stress row, at most 1.5 V, every corner
+     - fixed: 0.60 V
+   * - F7
+     - accuracy_mismatch scores a regulator that has not started
+     - high
+     - accuracy fails unless VOUT is settled (under 1 mV over its last 10 us) and regulating; enable and bias start run on 10 fixed seeds at ss_cold and ff_cold
+     - accuracy_mismatch; enable_mismatch, bias_current_mismatch, soft_start_level_mismatch
+     - fixed in the benches
+   * - F8
+     - pm at ss_hot read 95.6 deg near dropout; psrr at ss_cold read -15 dB "in range"
+     - high
+     - loop and psrr fail unless VSNS is within 1% of 1.2 V; loop prints its gain at 10 Hz; the grid runs at 1.8 and 3.3 V at every corner
+     - pm_vin row
+     - fixed in the benches
+   * - F9
+     - One seed in six has the booster conducting at DC
+     - high
+     - offset well inside any threshold, or no threshold: the booster goes with the next error amplifier; pm at the worst grid point on 10 seeds
+     - pm_seeds row
+     - open
+   * - F10
+     - Limit cycles at the ff corners that no row catches
+     - high
+     - settled VOUT peak to peak at most 2 mV over 10 us at 0, 0.1 and 20 mA with 0 and 100 pF
+     - ripple row at every corner
+     - row in place
+   * - F11
+     - Documents in two folders
+     - low
+     - one folder, doc/
+     - the tree
+     - fixed

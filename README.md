@@ -7,9 +7,14 @@ three-stage with negative active-feedback frequency compensation (NAFFC): Cm run
 device's gate into the N1-side cascode source of a folded-cascode first stage, and a feedforward
 transconductor from N1 drives the output. Every block is sg13_hv where it meets the battery rail.
 
-This is the first whole regulator: every block is transistors on the schematic and it regulates at the
-typical corner. The error amplifier is not drawn yet, the corners are not closed, and the real-number
-model is not written; signoff/pending lists all that is open.
+Every block is transistors on the schematic and the regulator works at the typical corner. This
+revision adds the grid model of the loop, the power-down holds, benches that refuse an operating
+point found only by ngspice's transient fallback, and rows for gate slew, thin-oxide stress, ripple,
+mismatch and the loop across the battery range. The error amplifier is still the first circuit's,
+with its dead-zone slew booster: the load-tracking amplifier that the grid model and the scratch
+variants point to is not in the cell yet (doc/design.md, "Load tracking on the schematic"). The
+error amplifier is not drawn, the corners are not closed, and the real-number model is not written.
+signoff/pending lists all that is open.
 
 ## Block diagram
 
@@ -44,43 +49,47 @@ PD─┤pdctl  ├─down►│ bias: beta multiplier, │           │  GATE  
 
 ## Results
 
-Figures from `signoff run signoff/notavo.toml` on the schematic netlists (no layout is extracted yet),
-the run that CI makes; the whole table with every corner is build/signoff/notavo/spec/table.md after a
-run. Only the typical corner is closed in this first circuit.
+Figures from `signoff run signoff/notavo.toml` on the schematic netlists, the run that CI makes; no
+layout is extracted yet, so every figure is *schematic*. After a run the whole table with every corner
+is build/signoff/notavo/spec/table.md. Rows marked open stand in signoff/pending with their figures.
 
-| Row | Limit | Schematic, tt | Status |
-|---|---|---|---|
-| function_tt: settled error, 0 to 20 mA, VIN 1.5, 1.8, 3.3 V | at most 2% | 1.57% (worst at 1.5 V) | met |
-| iq: quiescent current, divider excluded | at most 120 uA | 69 uA | met |
-| dropout at 20 mA | at most 300 mV | 242 mV | met at tt, open at ss_hot (338 mV) |
-| psrr at 1 kHz, 10 mA | at least 40 dB | 43 dB at 1.8 V, 46 dB at 3.3 V | met at tt |
-| accuracy at 10 mA | 1.176 to 1.224 V | 1.2000 V | met, every corner |
-| accuracy under mismatch, 30 seeds | 1.176 to 1.224 V | 1.10 to 1.31 V | open |
-| enable: settled within 2% | at most 20 us | 10.7 us | met at tt, open at ss_cold and ff_cold |
-| power_up from 0 in 10 us and 1 ms | at most 2% | 0.05% and 0.001% | met at tt, open at ff_cold |
-| pm, 0 to 20 mA, 0 to 100 pF | at least 45 deg | 28 to 109 deg | open, 7 of 15 points below |
-| undershoot, 0.1 to 20 mA in 1 us | at most 250 mV | 1.2 V | open |
-| overshoot rows (project) | at most 1.32 V | 1.2 to 3.3 V | open |
-| soft-start level (project) | 0.9 to 1.4 V | 1.01 to 1.10 V | met, every corner |
-| power-down current (project) | at most 1 uA | 0.17 uA | met, every corner |
-
-The loop table beside the simulated margins is in doc/design.md and doc/looptable.md; the design
-review table is doc/design_review.rst; design failures and their fixes are in doc/failures.md.
+| Row | Limit | Schematic, tt | Other corners (schematic) | Status |
+|---|---|---|---|---|
+| function_tt: settled error, 0 to 20 mA, VIN 1.5, 1.8, 3.3 V | at most 2% | 1.57% (worst at 1.5 V) | | met |
+| function, every corner | at most 2% | 1.29% | ff 0.97 to 1.16%, ss_hot 2.79%, ss_cold no operating point | open |
+| iq: quiescent current, divider excluded | at most 120 uA | 69.1 uA | | met |
+| dropout at 20 mA | at most 300 mV | 242 mV | ff_cold 178 mV, ff_hot 316 mV, ss_hot 338 mV | open |
+| psrr at 1 kHz, 10 mA | at least 40 dB | 43 dB at 1.8 V, 46 dB at 3.3 V | 39.5 to 48 dB; no operating point at 1.8 V, cold | open |
+| accuracy at 10 mA | 1.176 to 1.224 V | 1.200 V | 1.181 to 1.207 V | met, every corner |
+| accuracy under mismatch, 30 seeds | 1.176 to 1.224 V | 1.12 to 1.30 V | 1.09 to 1.31 V | open |
+| enable: settled within 2% | at most 20 us | 10.7 us | 8.3 to 17.1 us | met, every corner |
+| power_up from 0 in 10 us and 1 ms | at most 2% | 0.05% and 0.001% | up to 11% at ss_cold; ff_cold runs stop | open |
+| pm, 0 to 20 mA, 0 to 100 pF | at least 45 deg | 28 to 109 deg | 26 to 108 deg where an operating point exists | open |
+| undershoot, 0.1 to 20 mA in 1 us | at most 250 mV | 1.20 V | 1.18 to 1.21 V | open |
+| overshoot rows (project) | at most 1.32 V | 1.20 to 1.80 V | up to 3.3 V | open |
+| GATE slew, down and up (project) | at least 2 V/us | 0.64 and 0.38 V/us | 0.38 to 1.36 V/us | open |
+| thin-oxide stress with PD high (project) | at most 1.5 V | 0.60 V | 0.60 to 0.63 V | met, every corner |
+| ripple, settled, peak to peak (project) | at most 2 mV | 0.04 mV | limit cycle at ff_hot, 20 mA, 0 pF | open |
+| soft-start level (project) | 0.9 to 1.4 V | 1.05 V | 1.00 to 1.10 V, also over 10 seeds | met, every corner |
+| power-down current (project) | at most 1 uA | 0.04 uA | 0.02 to 0.16 uA | met, every corner |
 
 ## Running it
 
 Tools: ngspice, xschem and the ihp-sg13g2 kit under PDK_ROOT, and `signoff`, the workplace's sign-off
 command, which this project needs and does not contain. The last line of `signoff run` is its verdict,
-and only SIGNOFF PASS is signed off; this first circuit ends SIGNOFF OPEN, with what is open listed in
-signoff/pending. Python packages (pytest, numpy) are installed by the Makefile from PyPI.
+and only SIGNOFF PASS is signed off; this revision ends SIGNOFF OPEN, with what is open listed in
+signoff/pending. Python packages (pytest, numpy) are installed by the Makefile from PyPI. A whole
+sign-off run takes about 11 minutes on 8 cores.
 
 ```
 make          # the regulator at typical: every bench at tt, the loop over its load grid, and the table
 make test     # tests of the project's own measurement code and the device-rating check
 ```
 
-`make signoff` runs the whole sign-off at every corner (about 4 minutes on 8 cores), and `make looptable`
-regenerates doc/looptable.md.
+`make signoff` runs the whole sign-off at every corner, `make looptable` regenerates doc/looptable.md
+from the pass device's operating points (its grid search takes about 20 s), and `make crossings` runs
+each block's shortest bench at the crossings of the specification's ranges, outside CI
+(configuration crossings/notavo_crossings.toml; results in doc/design.md).
 
 | Folder | Contents |
 |---|---|
@@ -88,5 +97,6 @@ regenerates doc/looptable.md.
 | src/notavo.spice | the top level, which only connects the cells |
 | benches/ | one ngspice deck per bench |
 | signoff/ | the configuration, the locked limits and the pending list |
-| tools/ | the loop-gain measurement, the loop table, the device-rating check, the schematic writer |
-| tests/ | their tests, cases and the planted start-up fault |
+| crossings/ | the configuration of the crossings run, outside CI |
+| tools/ | the loop-gain measurement, the grid model and loop table, the device-rating check, the schematic writer |
+| tests/ | their tests, the bench measures' tests on stand-ins, cases and the planted start-up fault |

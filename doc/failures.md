@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the first whole regulator, with its cause and the fix. The
+Each entry is a failure met while building the regulator, with its cause and the fix. The
 runs named are single benches at tt unless a corner is given; prototype runs used ideal bias currents in
 place of the bias cell.
 
@@ -102,3 +102,59 @@ place of the bias cell.
   error that voids the run; the magnitude is checked first.
 - **A misspelt model escaped the rating check.** Only names with nmos or pmos were checked, so
   sg13_hv_nmso was skipped; every instance must now name a kit device or a given subcircuit.
+
+## Second loop
+
+These were met while working towards the load-tracking error amplifier, on variants of ea in a
+scratch copy of the tree (loop, load_step and function benches at tt, schematic). None of the variants
+is in cells/ea.sch yet; doc/design.md has their figures.
+
+- **Small Cm with an undegenerated pair.** With gm1 near 47 uS and Cm of 2 to 6 pF, every load point
+  crossed over at 3 to 20 MHz with negative margin. The Miller crossover is beta gm1 A3/Cm, and A3 of
+  the pass device is 32 to 250, so the gain-bandwidth was 30 to 100 times too high. Load tracking of the
+  folding current alone cannot pull it back without mA of cascode current.
+- **A lag network in the divider.** A capacitor from FB to ground (38 pF beside a 2 pF Cff, 234 kOhm
+  halves) was meant to keep gm1 at DC for the offset and lower it at high frequency. Its pole and zero
+  fell at 34 and 340 kHz, in the loop's band, and the phase passed -180 degrees by 30 kHz. Dropped.
+- **Fast-path bias without headroom.** The common-gate fast-path devices were biased by two stacked
+  hv diodes, which need about 1.7 V: at 1.8 V their gate sat at 0.04 V. They were moved to the
+  existing cascode bias lines.
+- **A fast path into GATE is fought by the NAFFC.** Current pulled from GATE drags f1 down through Cm,
+  the cascode then pulls N1 down and stage 2 pulls GATE back up. GATE's slew stays at the current that
+  reaches f1 over Cm. With Cm at 40 pF, fast paths of 2 pF times 10 and 4 pF times 20 left the
+  undershoot at 1.18 V and 1.03 V.
+- **A fast path into f1 upsets the operating point.** Mirroring the fast-path current into the folding
+  node f1 (so that stage 2, and not the fast path, moves GATE) needs the mirror's static current at
+  f1 to be far below the folding current of 0.2 uA. At a 1 uA bias and a gain of 10 the static
+  mismatch moved VOUT to 0.66 to 1.04 V. f1 and N1 take no static current, and GATE, which does, is
+  fought by the NAFFC.
+- **Tracking without a ceiling.** A sense copy of 1/400 fed the folding branches 50 uA at 20 mA, which
+  the PMOS load could not carry: no operating point regulated at 5 and 20 mA, and at lower ratios the
+  DC loop gain at 20 mA fell to 30 dB. A fixed sink in series with each tracking device now caps it.
+- **Booster removed, slew lost.** With the folding current cut to 0.2 uA at no load (for the light-load
+  zero), GATE moved at about 1 uA over 40 pF: enable took 32 us and function_tt read 10%. The slew
+  needs its own mechanism before the booster can go.
+- **Ripple feedforward with a small folding current.** Cr's replica branches draw 2 uA from each folding
+  node, more than the new folding current. Cut to 0.25 uA with the booster present, no operating point
+  regulated at 14 of 15 loop points.
+
+## Power-down and operating points
+
+- **Plates and folding nodes floating in power-down.** Cr's plate rr, the replica source rr2 and the
+  folding nodes f1 and f2 had no path in power-down, so rr charged to VIN as VIN ramped with PD high and
+  enable at ss_cold took 23.6 us. Each now has an hv NMOS pull-down on pd: 17.1 us at ss_cold.
+- **A silent fallback.** When Newton, gmin and source stepping fail, ngspice 45 finds an operating
+  point by a transient, says so only in two notes on stderr, and leaves $sim_status at 0, so no deck
+  could tell. A psrr run at ss_cold read -15 dB from such a point. Every bench now turns the fallback
+  off (optran with a zero step); a failed operating point then ends the run with an error and no
+  figure.
+- **No operating point at 0 V input.** With the input at 0 V every node is held by leakage alone,
+  and the cold corners found no operating point. Benches that start unpowered (enable, accuracy, iq,
+  power_up, bias_start, lv_stress, ripple) skip the operating point (uic) and start from 0 V, which is
+  the state that power-up really leaves. iq, which had read its idle current after an operating point
+  with PD high, lost that point at 3.3 V once the power-down pull-downs were in, and now starts this
+  way too.
+- **Operating points only by the transient fallback.** At ss_cold the stage-1 stack does not fit in
+  1.48 V with the degeneration's I·R, and ngspice found its operating points only by falling back to a
+  transient. The benches now refuse that fallback, so those rows fail at ss_cold instead of measuring
+  an unverified state.
