@@ -3,16 +3,17 @@ Notavo dropout: input stepped down from 1.8 V at 20 mA
 .include src/notavo.spice
 
 * SUPPLY, REFERENCE AND POWER DOWN
-* The bench sets the input itself: 1.8 V until settled, then 10 mV steps every 10 us down to 1.1 V.
+* The bench sets the input itself: up from 0 in 0.5 us with PD high, 1.8 V until settled, then 10 mV
+* steps every 10 us down to 1.1 V.
 * Each step has a 1 us edge and a hold, so that the output is read settled. A continuous ramp
 * would add an offset of its own, since the gate has to follow the input through the compensation.
-bsupply supply 0 v=max(1.1, 1.8 - 0.01*(floor(max(0, time - 30u)/10u)
+bsupply supply 0 v=min(1, time/0.5u)*max(1.1, 1.8 - 0.01*(floor(max(0, time - 30u)/10u)
 + + min(1, (max(0, time - 30u) - 10u*floor(max(0, time - 30u)/10u))/1u)))
 rsupply supply vin 1
 vreference reference 0 {vref}
 rreference reference vref 10k
 creference vref 0 10p
-vpower_down pd_source 0 pwl(0 1.8 1u 1.8 1.01u 0)
+vpower_down pd_source 0 pwl(0 0 0.5u 1.8 1u 1.8 1.01u 0)
 rpower_down pd_source pd 1k
 
 xdut vin 0 vout vout vref pd notavo
@@ -27,12 +28,11 @@ cdecoupling vout 0 {cload}
 .save v(vout) v(vin)
 
 .control
-* NO TRANSIENT FALLBACK
-* A zero step turns off ngspice's transient operating point, which is not a DC solution: an
-* operating point that Newton, gmin and source stepping cannot find then fails the run.
-optran 0 1 1 0 10u 0
+* NO OPERATING POINT
+* The run starts unpowered, with every node at 0 V (uic): the input rises in 0.5 us with PD high, so
+* every node starts where power-down leaves it, with no operating point to find.
 
-tran 100n 730u 0 100n
+tran 100n 730u 0 100n uic
 if $sim_status ne 0
   echo "dropout: transient failed, with no operating point or with the time step too small"
   quit

@@ -3,13 +3,14 @@ Notavo line step: 1.2 V to 3.3 V out of dropout, then 1.8 V to 3.3 V
 .include src/notavo.spice
 
 * SUPPLY, REFERENCE AND POWER DOWN
-* The bench sets the input itself. The fall from 3.3 V to 1.8 V takes 10 us and is not a step.
-vsupply supply 0 pwl(0 1.2 25u 1.2 26u 3.3 45u 3.3 55u 1.8 70u 1.8 71u 3.3)
+* The bench sets the input itself, up from 0 in 0.5 us with PD high. The fall from 3.3 V to 1.8 V takes
+* 10 us and is not a step.
+vsupply supply 0 pwl(0 0 0.5u 1.2 25u 1.2 26u 3.3 45u 3.3 55u 1.8 70u 1.8 71u 3.3)
 rsupply supply vin 1
 vreference reference 0 {vref}
 rreference reference vref 10k
 creference vref 0 10p
-vpower_down pd_source 0 pwl(0 1.2 1u 1.2 1.01u 0)
+vpower_down pd_source 0 pwl(0 0 0.5u 1.2 1u 1.2 1.01u 0)
 rpower_down pd_source pd 1k
 
 xdut vin 0 vout vout vref pd notavo
@@ -22,12 +23,11 @@ cdecoupling vout 0 {cload}
 .save v(vout)
 
 .control
-* NO TRANSIENT FALLBACK
-* A zero step turns off ngspice's transient operating point, which is not a DC solution: an
-* operating point that Newton, gmin and source stepping cannot find then fails the run.
-optran 0 1 1 0 10u 0
+* NO OPERATING POINT
+* The run starts unpowered, with every node at 0 V (uic): the input rises in 0.5 us with PD high, so
+* every node starts where power-down leaves it, with no operating point to find.
 
-tran 20n 90u 0 50n
+tran 20n 90u 0 50n uic
 if $sim_status ne 0
   echo "line_step: transient failed, with no operating point or with the time step too small"
   quit

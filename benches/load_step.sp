@@ -3,12 +3,13 @@ Notavo load step: 0.1 to 20 mA in 1 us and back
 .include src/notavo.spice
 
 * SUPPLY, REFERENCE AND POWER DOWN
-vsupply supply 0 {vdd}
+* The input rises from 0 in 0.5 us with PD high beside it, then PD falls at 1 us.
+vsupply supply 0 pwl(0 0 0.5u {vdd})
 rsupply supply vin 1
 vreference reference 0 {vref}
 rreference reference vref 10k
 creference vref 0 10p
-vpower_down pd_source 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
+vpower_down pd_source 0 pwl(0 0 0.5u {vdd} 1u {vdd} 1.01u 0)
 rpower_down pd_source pd 1k
 
 xdut vin 0 vout vout vref pd notavo
@@ -23,12 +24,11 @@ cdecoupling vout 0 {cload}
 .save v(vout) v(xdut.gate)
 
 .control
-* NO TRANSIENT FALLBACK
-* A zero step turns off ngspice's transient operating point, which is not a DC solution: an
-* operating point that Newton, gmin and source stepping cannot find then fails the run.
-optran 0 1 1 0 10u 0
+* NO OPERATING POINT
+* The run starts unpowered, with every node at 0 V (uic): the input rises in 0.5 us with PD high, so
+* every node starts where power-down leaves it, with no operating point to find.
 
-tran 10n 70u 0 20n
+tran 10n 70u 0 20n uic
 if $sim_status ne 0
   echo "load_step: transient failed, with no operating point or with the time step too small"
   quit

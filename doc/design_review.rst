@@ -116,7 +116,7 @@ a corner is named; rows still missed stand in signoff/pending with their figures
      - powerdown bench; input current with PD high, and the part that does not leave through VOUT, at 1.5
        and 3.3 V at every corner
      - powerdown_current and powerdown_branches rows
-     - met at tt (0.17 uA)
+     - met, every corner (0.02 to 0.16 uA)
    * - F1
      - Load step at tt, 100 pF: VOUT collapses for about 2 us and the release peaks at 1.80 V; GATE moves at 0.36 V/us
      - high
@@ -132,9 +132,9 @@ a corner is named; rows still missed stand in signoff/pending with their figures
    * - F3
      - ss_cold at 1.5 V: no operating point regulates
      - high
-     - headroom stack written out at 1.48 V (doc/design.md): 1.52 V with the degeneration, 1.35 V without; the undegenerated pair comes with the next error amplifier
-     - function, loop and psrr rows at ss_cold
-     - open
+     - headroom stack written out at 1.48 V from a transient probe (doc/design.md): it fits, with the tail device 0.1 V above saturation; started from power-up the regulator works at ss_cold. The operating point that the AC benches need is still not found there (F4)
+     - function and dropout at ss_cold (met: 1.1%, 214 mV); loop and psrr at ss_cold
+     - open for loop and psrr
    * - F4
      - Operating points at ss_cold and ff_cold found only by the transient fallback
      - high

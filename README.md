@@ -55,19 +55,19 @@ is build/signoff/notavo/spec/table.md. Rows marked open stand in signoff/pending
 
 | Row | Limit | Schematic, tt | Other corners (schematic) | Status |
 |---|---|---|---|---|
-| function_tt: settled error, 0 to 20 mA, VIN 1.5, 1.8, 3.3 V | at most 2% | 1.57% (worst at 1.5 V) | | met |
-| function, every corner | at most 2% | 1.29% | ff 0.97 to 1.16%, ss_hot 2.79%, ss_cold no operating point | open |
+| function_tt: settled error, 0 to 20 mA, VIN 1.5, 1.8, 3.3 V | at most 2% | 1.61% (worst at 1.5 V) | | met |
+| function, every corner | at most 2% | 1.34% | ss_cold 1.10%, ff 1.12 to 1.59%, ss_hot 2.73% | open |
 | iq: quiescent current, divider excluded | at most 120 uA | 69.1 uA | | met |
-| dropout at 20 mA | at most 300 mV | 242 mV | ff_cold 178 mV, ff_hot 316 mV, ss_hot 338 mV | open |
+| dropout at 20 mA | at most 300 mV | 242 mV | ss_cold 214 mV, ff_cold 178 mV, ff_hot 316 mV, ss_hot 338 mV | open |
 | psrr at 1 kHz, 10 mA | at least 40 dB | 43 dB at 1.8 V, 46 dB at 3.3 V | 39.5 to 48 dB; no operating point at 1.8 V, cold | open |
 | accuracy at 10 mA | 1.176 to 1.224 V | 1.200 V | 1.181 to 1.207 V | met, every corner |
 | accuracy under mismatch, 30 seeds | 1.176 to 1.224 V | 1.12 to 1.30 V | 1.09 to 1.31 V | open |
 | enable: settled within 2% | at most 20 us | 10.7 us | 8.3 to 17.1 us | met, every corner |
 | power_up from 0 in 10 us and 1 ms | at most 2% | 0.05% and 0.001% | up to 11% at ss_cold; ff_cold runs stop | open |
 | pm, 0 to 20 mA, 0 to 100 pF | at least 45 deg | 28 to 109 deg | 26 to 108 deg where an operating point exists | open |
-| undershoot, 0.1 to 20 mA in 1 us | at most 250 mV | 1.20 V | 1.18 to 1.21 V | open |
-| overshoot rows (project) | at most 1.32 V | 1.20 to 1.80 V | up to 3.3 V | open |
-| GATE slew, down and up (project) | at least 2 V/us | 0.64 and 0.38 V/us | 0.38 to 1.36 V/us | open |
+| undershoot, 0.1 to 20 mA in 1 us | at most 250 mV | 1.20 V | 1.18 to 1.21 V, every corner | open |
+| overshoot rows (project) | at most 1.32 V | 1.20 to 3.26 V | up to 3.3 V | open |
+| GATE slew, down and up (project) | at least 2 V/us | 0.64 and 0.38 V/us | 0.17 to 1.39 V/us | open |
 | thin-oxide stress with PD high (project) | at most 1.5 V | 0.60 V | 0.60 to 0.63 V | met, every corner |
 | ripple, settled, peak to peak (project) | at most 2 mV | 0.04 mV | limit cycle at ff_hot, 20 mA, 0 pF | open |
 | soft-start level (project) | 0.9 to 1.4 V | 1.05 V | 1.00 to 1.10 V, also over 10 seeds | met, every corner |

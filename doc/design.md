@@ -115,19 +115,22 @@ DC currents), which makes GATE follow VIN: 43 dB at 1.8 V and 46 dB at 3.3 V (ps
 
 ## Headroom at 1.48 V
 
-At the dropout point the pin is at 1.48 V, and stage 1's stack from VIN down to VREF must fit in it:
+At the dropout point the pin is at 1.48 V, and stage 1's stack from VIN down to VREF must fit in it.
+The figures are from a transient probe that starts unpowered and loads the output with 20 mA
+(schematic, last 2 us of a 60 us run):
 
-| Element | tt, 1.78 V at the pin (schematic, opfirst probe, 20 mA) | ss_cold, hand estimate |
+| Element | tt, 1.78 V at the pin | ss_cold, 1.48 V at the pin |
 |---|---|---|
-| VREF | 0.60 V | 0.60 V |
-| lv PMOS VSG at 1 uA | 0.33 V | 0.50 V (Vt about 0.15 V higher) |
-| degeneration I·R, 150 kOhm rppd | 0.15 V | 0.17 V (wcs) |
-| tail hv PMOS, saturated | 0.20 V (vdss) | 0.25 V |
-| sum | 1.28 V | 1.52 V, above 1.48 V |
+| FB (VREF) | 0.600 V | 0.597 V |
+| lv PMOS VSG at 1 uA | 0.33 V | 0.41 V |
+| degeneration I·R, 150 kOhm rppd | 0.15 V | 0.12 V |
+| tail hv PMOS, VIN to tail | 0.70 V | 0.35 V, above its saturation voltage |
 
-At ss_cold the stack does not fit, and the operating point does not converge there without ngspice's
-transient fallback (F3, F4). The undegenerated pair of the next circuit removes the I·R line and
-leaves 1.35 V, 0.13 V inside the pin.
+The stack fits at ss_cold with the tail device about 0.1 V above saturation, and the regulator
+works there when it starts from power-up. The hand estimate of the first review (1.52 V) took the lv
+device's VSG as 0.5 V cold. What fails at ss_cold is the DC operating point, which ngspice does not
+find without its transient fallback (F4): the AC benches, loop and psrr, need one and stay open there.
+Without the degeneration the stack is 0.12 V lower.
 
 ## Power-down
 
@@ -147,13 +150,14 @@ part of CI. Results of its run on the schematic in this revision:
 
 | Crossing | bias_start | function | powerdown |
 |---|---|---|---|
-| ss, -40 C, 3.3 V, wcs passives | 0.77 uA, SS 1.0 V | no operating point without the transient fallback | no operating point without the transient fallback |
-| ff, 105 C, 1.5 V, bcs passives | met | 1.18% | 0.11 uA |
-| ff devices, wcs passives, 1.8 V, 27 C | met, SS 0.96 V | 0.55% | 0.04 uA |
-| ss devices, bcs passives, 1.8 V, 27 C | met | 0.68% | 0.04 uA |
+| ss, -40 C, 3.3 V, wcs passives | 0.77 uA, SS 1.07 V | 1.66% | 0.03 uA |
+| ff, 105 C, 1.5 V, bcs passives | 1.43 uA, SS 1.05 V | 1.18% | 0.11 uA |
+| ff devices, wcs passives, 1.8 V, 27 C | 0.90 uA, SS 0.96 V | 0.80% | 0.03 uA |
+| ss devices, bcs passives, 1.8 V, 27 C | 1.21 uA, SS 1.15 V | 0.40% | 0.03 uA |
 
-The slow and cold crossing at 3.3 V fails as ss_cold does at 1.5 V, on the operating point, and stays
-listed in signoff/pending under crossings.
+Every block works at every crossing, and every row is met. The first run, before the benches started
+unpowered, found no operating point at the slow and cold crossing; that was the solver (see F4 in
+doc/failures.md), not the circuit.
 
 ## Cells
 

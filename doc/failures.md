@@ -148,13 +148,18 @@ is in cells/ea.sch yet; doc/design.md has their figures.
   could tell. A psrr run at ss_cold read -15 dB from such a point. Every bench now turns the fallback
   off (optran with a zero step); a failed operating point then ends the run with an error and no
   figure.
-- **No operating point at 0 V input.** With the input at 0 V every node is held by leakage alone,
-  and the cold corners found no operating point. Benches that start unpowered (enable, accuracy, iq,
-  power_up, bias_start, lv_stress, ripple) skip the operating point (uic) and start from 0 V, which is
-  the state that power-up really leaves. iq, which had read its idle current after an operating point
-  with PD high, lost that point at 3.3 V once the power-down pull-downs were in, and now starts this
-  way too.
-- **Operating points only by the transient fallback.** At ss_cold the stage-1 stack does not fit in
-  1.48 V with the degeneration's I·R, and ngspice found its operating points only by falling back to a
-  transient. The benches now refuse that fallback, so those rows fail at ss_cold instead of measuring
-  an unverified state.
+- **No operating point at 0 V input, nor at ss_cold.** With the input at 0 V every node is held by
+  leakage alone, and the cold corners found no operating point; at ss_cold none is found at full
+  input either. The transient benches therefore skip the operating point (uic) and start unpowered,
+  which is the state that power-up really leaves. Enable, accuracy, iq, power_up, bias_start,
+  lv_stress, ripple and powerdown ramp the input in 10 us; function, dropout, load_step and line_step
+  ramp it in 0.5 us with PD high and keep their old timing after that. Started this way the
+  regulator works at ss_cold (function 1.1 to 1.7%, dropout 214 mV). iq, which had read its idle
+  current after an operating point with PD high, lost that point at 3.3 V once the power-down
+  pull-downs were in. loop and psrr need an operating point for the small-signal analysis, and still
+  find none at ss_cold and at 1.8 V at ff_cold, even from a starting guess on VOUT, FB and SS.
+- **Operating points only by the transient fallback.** At ss_cold ngspice found its operating points
+  only by falling back to a transient. The first review put this down to the stage-1 stack; a
+  transient start shows that the stack fits (the tail device keeps 0.35 V at a 1.48 V pin), so it is
+  the solver. The AC benches now refuse that fallback and fail at ss_cold instead of measuring an
+  unverified state.
