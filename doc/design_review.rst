@@ -120,7 +120,7 @@ a corner is named; rows still missed stand in signoff/pending with their figures
    * - F1
      - Load step at tt, 100 pF: VOUT collapses for about 2 us and the release peaks at 1.80 V; GATE moves at 0.36 V/us
      - high
-     - GATE slew of at least 2 V/us both ways from a small Cm, class-AB stage 2 or a fast path; load_step prints the slew. Tracking and fast paths were tried (doc/design.md, variants 1 to 6); none holds the loop and the slew together yet
+     - GATE slew of at least 2 V/us both ways from a small Cm, class-AB stage 2 or a fast path; load_step prints the slew. Tracking and fast paths were tried (doc/design.md, variants 1 to 8); none holds the loop and the slew together yet
      - gate_slew_down and gate_slew_up rows on load_step; undershoot and overshoot_release rows
      - open
    * - F2

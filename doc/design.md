@@ -71,6 +71,8 @@ the 15 points). Each variant is recorded here because none of them was taken int
 | 4: variant 3 with Cr and its replica sinks cut to 0.25 uA | no operating point regulates at 14 of 15 points | not measured |
 | 5: variant 2 with each input device on its own 4 uA source and the 300 kOhm degeneration between the sources (no I·R in the stack) | 40.9 to 118 deg, 14 of 15 points at 45 or more | function 3.4%, enable 22 to 37 us, undershoot 1.20 V, psrr 22 dB |
 | 6: variant 5 with a gate-coupled fast path into f1 (2 pF from VSNS to weak-inversion devices, rppd-biased) | 6 of 15 points have no regulating operating point | function 15%, undershoot 1.15 V; the fast path's bias nodes drift above VIN and it is off when the step comes |
+| 7: variant 2 with capacitively coupled common-gate paths from VSNS: 5 pF down path mirrored x40 into N1, 1 pF up path x4 into N1 and GATE (about 40 variants) | no regulating operating point at the loop's points (rest currents into N1 unbalanced) | undershoot 278 to 334 mV at 100 pF, release 1.80 V, function 6 to 18%, enable 30 to 36 us |
+| 8: variant 3 with the booster's threshold replaced by an exponential output: 4 uA preamplifier pair into 240 kOhm rppd loads from a replica node, 4u/1u weak-inversion devices resting 0.48 V below it (0.05 to 2.5 nA over the corners run), mirrored x2 into f1 and f2 and x3 into a GATE pull-up | 45.9 to 115 deg at all 15 points; ff_hot 33.7 to 97.9 deg | function 0.96 to 1.81%, enable 11.8 to 19.9 us but 1.67 V overshoot at 0 pF and 10 mA, undershoot 1.20 V, psrr 20.5 dB; with Cr restored no operating point converges at 1.8 V |
 
 So tracking the folding current lifts the light-load margins with capacitance from 28 to at least
 45 degrees, as the model says it should. It also leaves GATE's slew at the folding current over Cm,
@@ -88,6 +90,14 @@ gm1, which no linear stage gives (its I/gm is 0.05 to 0.3 V). So the slew has to
 nonlinear element. The dead-zone booster is one, and the next circuit drops it. The other is a fast
 path into GATE. That path must also deliver Cm's charge at f1 (about 0.7 of its GATE current, at no
 static current) and must have a damped local loop of its own. It is the next circuit's main block.
+
+Variants 7 and 8 close part of the gap. A derivative path pushing straight into N1 brings the
+undershoot to 278 mV, but its rest current at N1 cannot be balanced and the loop loses its
+operating point. An exponential booster with no threshold keeps the small-signal margins (variant 8),
+but it feeds the same nodes as the main path. There it only multiplies the loop gain at large signal:
+outputs stronger than a few uA relay-oscillate at 4 to 5 MHz, and the weak version that does not is
+too weak for the step. Both runs point to a path with a single integrator, acting at VOUT or at a GATE
+of defined impedance, as the next structure.
 
 By hand, an exponential element (weak inversion, about 36 mV an e-fold) that must give some 50 uA
 within the 120 mV release budget has about 60 times the small-signal gain that the loop allows the

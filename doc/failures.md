@@ -163,3 +163,13 @@ is in cells/ea.sch yet; doc/design.md has their figures.
   transient start shows that the stack fits (the tail device keeps 0.35 V at a 1.48 V pin), so it is
   the solver. The AC benches now refuse that fallback and fail at ss_cold instead of measuring an
   unverified state.
+- **A derivative path into N1 with an unbalanced rest current.** Pushing the fast path's mirror
+  straight into N1 delivers Cm's charge for good and brought the undershoot to 278 mV, but its rest
+  current at N1 (PMOS and NMOS mirror ratios about 7% apart) moved the output 35 mV and left the loop
+  with no regulating operating point. A coupling capacitor into f1 instead gives the charge back
+  through its DC load as a 0.1 V tail.
+- **An exponential booster relay-oscillates.** With the booster's threshold replaced by an
+  exponential output (no dead zone, nA at rest), outputs of more than a few uA over tens of mV made the
+  10 mA runs cycle at 4 to 5 MHz with up to 1.67 V peak to peak: the booster feeds the same two
+  integrators as the main path, whose gain margin is 9 to 14 dB. The version weak enough not to cycle
+  does not help the step.
