@@ -254,28 +254,28 @@ C {lab_pin.sym} 1180 620 0 0 {name=msf1g lab=pd}
 C {lab_pin.sym} 1220 590 0 1 {name=msf1d lab=f1}
 C {lab_pin.sym} 1220 650 0 1 {name=msf1s lab=VSS}
 C {lab_pin.sym} 1220 620 0 1 {name=msf1b lab=VSS}
-T {folding node held low} 1240 660 0 0 0.15 0.15 {}
+T {folding node held low; 1/0.6 um: minimum switch, L 0.6 um as its gate reaches VIN} 1240 660 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 620 0 0 {name=MSF2 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 620 0 0 {name=msf2g lab=pd}
 C {lab_pin.sym} 1420 590 0 1 {name=msf2d lab=f2}
 C {lab_pin.sym} 1420 650 0 1 {name=msf2s lab=VSS}
 C {lab_pin.sym} 1420 620 0 1 {name=msf2b lab=VSS}
-T {folding node held low} 1440 660 0 0 0.15 0.15 {}
+T {folding node held low; 1/0.6 um: minimum switch, L 0.6 um as its gate reaches VIN} 1440 660 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 620 0 0 {name=MSR1 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 620 0 0 {name=msr1g lab=pd}
 C {lab_pin.sym} 1620 590 0 1 {name=msr1d lab=rr}
 C {lab_pin.sym} 1620 650 0 1 {name=msr1s lab=VSS}
 C {lab_pin.sym} 1620 620 0 1 {name=msr1b lab=VSS}
-T {Cr plate held low} 1640 660 0 0 0.15 0.15 {}
+T {Cr plate held low; 1/0.6 um: minimum switch, L 0.6 um as its gate reaches VIN} 1640 660 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 620 0 0 {name=MSR2 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 620 0 0 {name=msr2g lab=pd}
 C {lab_pin.sym} 1820 590 0 1 {name=msr2d lab=rr2}
 C {lab_pin.sym} 1820 650 0 1 {name=msr2s lab=VSS}
 C {lab_pin.sym} 1820 620 0 1 {name=msr2b lab=VSS}
-T {replica source held low} 1840 660 0 0 0.15 0.15 {}
+T {replica source held low; 1/0.6 um: minimum switch, L 0.6 um as its gate reaches VIN} 1840 660 0 0 0.15 0.15 {}
 
 T {SLEW BOOSTER} 1360 -160 0 0 0.3 0.3 {}
 
