@@ -11,7 +11,7 @@ CONFIG := signoff/notavo.toml
 BENCHES := function iq dropout loop load_step psrr accuracy enable power_up line_step powerdown bias_start lv_stress ripple
 LOOP_GRID := --at iload=0,1e-4,1e-3,5e-3,2e-2 --at cload=0,2e-11,1e-10
 
-.PHONY: all typical netlist schematics deps test signoff looptable crossings lock clean
+.PHONY: all typical netlist layout layout-picture schematics deps test signoff looptable crossings lock clean
 .DELETE_ON_ERROR:
 
 all: typical
@@ -39,6 +39,20 @@ build/%.spice: cells/%.sch | build/.xschem
 
 build/.xschem:
 	mkdir -p $@
+
+# LAYOUT
+# layout/ea.py places ea's transistors in Magic from the kit's generators, and layout/passives.py its
+# capacitor arrays and resistors; the two are not joined yet. GDS is built, never committed.
+layout: build/layout/ea.gds build/layout/passives/ea_passives.gds
+
+build/layout/ea.gds: layout/ea.py
+	$(PYTHON) layout/ea.py
+
+build/layout/passives/ea_passives.gds: layout/passives.py
+	$${PYTHON_EXE:?PYTHON_EXE names the Python with the klayout module} layout/passives.py build/layout/passives
+
+layout-picture: build/layout/ea.gds
+	$${PYTHON_EXE:?PYTHON_EXE names the Python with the klayout module} layout/picture.py $< doc/ea_layout.png
 
 # bias and pdctl are typed out from their device lists
 schematics:

@@ -1,0 +1,12 @@
+#!/usr/bin/env python3
+# Renders a GDS to a small PNG with KLayout; run by make layout-picture.
+import sys
+
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+view = lay.LayoutView()
+view.load_layout(gds)
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 1200, 800)

@@ -173,3 +173,20 @@ is in cells/ea.sch yet; doc/design.md has their figures.
   10 mA runs cycle at 4 to 5 MHz with up to 1.67 V peak to peak: the booster feeds the same two
   integrators as the main path, whose gain margin is 9 to 14 dB. The version weak enough not to cycle
   does not help the step.
+
+## Layout of ea
+
+- The kit generator's guard ring with gate contacts at the bottom only (`topc 0`) sits too close to the
+  gate ends: pSD.i, pSD.i1, pSD.j and pSD.j1 failed on every device. Gate contacts at both ends instead
+  put Metal2 pads 0.20 um beside the drain straps, under M2.b. We now draw the devices without a ring and
+  place one tap strip over each row (and one in each input-pair well), which is clean.
+- `poverlap 1` cleared the pSD errors but joins every gate of a multi-finger device in poly, which
+  shorted the pair's dummy gates to FB and the sinks' dummies to ibp0. LVS reported the shorts.
+- Magic splits each contact into three rectangles in a saved cell, so counting gate pads from raw via1
+  rectangles gave three pads a finger and wired the wrong gates. The script now merges touching
+  rectangles before it numbers columns and pads.
+- Devices with equal parameters share one generated cell, and Magic then names the second instance
+  itself. The script generates one cell for each distinct device and keeps its own names.
+- A row on ea alone, its open-loop gain from FB to GATE with the pass device as load, finds no DC
+  operating point by itself at any corner: with FB fixed, GATE sits at a rail and the bias cell falls
+  to its zero-current solution. A set-current loop on FB converged at tt only. The row stays open.
