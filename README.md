@@ -13,7 +13,10 @@ point found only by ngspice's transient fallback, and rows for gate slew, thin-o
 mismatch and the loop across the battery range. The error amplifier is still the first circuit's,
 with its dead-zone slew booster: the load-tracking amplifier that the grid model and the scratch
 variants point to is not in the cell yet (doc/design.md, "Load tracking on the schematic"). The
-error amplifier is not drawn, the corners are not closed, and the real-number model is not written.
+error amplifier is drawn in Magic in two parts that are not yet joined (`make layout`: layout/ea.py
+for the transistors, layout/passives.py for Cm, Cr and the input pair's resistors); each part passed
+DRC with zero errors and an LVS match in its own scratch run, and no configuration simulates the
+layout yet. The corners are not closed, and the real-number model is not written.
 signoff/pending lists all that is open.
 
 ## Block diagram
@@ -75,7 +78,8 @@ is build/signoff/notavo/spec/table.md. Rows marked open stand in signoff/pending
 
 ## Running it
 
-Tools: ngspice, xschem and the ihp-sg13g2 kit under PDK_ROOT, and `signoff`, the workplace's sign-off
+Tools: ngspice, xschem and the ihp-sg13g2 kit under PDK_ROOT, Magic and KLayout's Python module
+($PYTHON_EXE) for `make layout`, and `signoff`, the workplace's sign-off
 command, which this project needs and does not contain. The last line of `signoff run` is its verdict,
 and only SIGNOFF PASS is signed off; this revision ends SIGNOFF OPEN, with what is open listed in
 signoff/pending. Python packages (pytest, numpy) are installed by the Makefile from PyPI. A whole
@@ -89,12 +93,14 @@ make test     # tests of the project's own measurement code and the device-ratin
 `make signoff` runs the whole sign-off at every corner, `make looptable` regenerates doc/looptable.md
 from the pass device's operating points (its grid search takes about 20 s), and `make crossings` runs
 each block's shortest bench at the crossings of the specification's ranges, outside CI
-(configuration crossings/notavo_crossings.toml; results in doc/design.md).
+(configuration crossings/notavo_crossings.toml; results in doc/design.md). `make layout` builds the
+error amplifier's two layout parts into build/layout/; CI does not build them yet.
 
 | Folder | Contents |
 |---|---|
 | cells/ | xschem schematics, one cell each, netlisted into build/; bias and pdctl are typed out by tools/schematic (make schematics) |
 | src/notavo.spice | the top level, which only connects the cells |
+| layout/ | Magic layout scripts of the error amplifier: ea.py (transistors), passives.py (capacitors and resistors) |
 | benches/ | one ngspice deck per bench |
 | signoff/ | the configuration, the locked limits and the pending list |
 | crossings/ | the configuration of the crossings run, outside CI |

@@ -196,6 +196,27 @@ with 137 mV from VIN to VOUT, metal included (pass device sweep in a scratch dec
 The quiescent current is above the 60 uA target because of the folding branches (2 x 11 uA, which
 set g_ma), the 12 uA sink at VOUT, and the booster and ripple feedforward branches.
 
+## Layout of the error amplifier
+
+The error amplifier is drawn from the kit's Magic generators by two scripts, which are not joined yet.
+
+- layout/ea.py places the transistors in five rows: hv PMOS, two rows of input-pair wells, and two hv
+  NMOS rows. The input pair is a cross-quad of four wells (FB's device in the t1 wells, VREF's and SS's
+  in the t2 wells, A B over B A) with a dummy finger at each end of every well. The folding sinks
+  share one device in A B B A order with end dummies, and so does the PMOS load mirror. Each
+  diffusion column and gate runs on Metal2 to its net's Metal3 track in the channel above or below
+  its row, and Metal4 trunks at the right join the tracks and carry the ports. A tap strip over each
+  row, and one in each input-pair well, ties the substrate and wells.
+- layout/passives.py draws Cm and Cr as 6 by 6 arrays of 27.1 um cap_cmim units (39.8 pF each in the
+  kit's model) with bottom plates on GATE and VIN, and the two 292 um rppd strips between dummy strips
+  in one ring. The kit's Magic generator stops at 30 um a side, so the schematic's 81.65 um units
+  change to these when the parts are joined.
+
+In scratch sign-off runs of kind analog, the transistor part had zero DRC errors and matched ea's
+transistors in LVS, and the passives part had zero DRC errors and matched its own schematic. Those DRC
+reports show that the kit's deck ran LU.b and the wide-line rules M1.e, M1.f and M2.e to M5.f. No
+configuration simulates the layout yet.
+
 ## What is not met yet
 
 signoff/pending lists every row that misses, with its best figure. The error amplifier is still the
