@@ -27,6 +27,7 @@ TAP_LEAD = 1.0  # tap end to its via
 # Each device is one generated cell: finger width w and length l in um, the net of each diffusion
 # column from left to right, and the net of each gate from left to right. Column 0 is the generator's
 # D0. Dummies are fingers whose gate and both columns sit on one net, which LVS drops.
+# Sizes are those of cells/ea.sch, where the comments beside the devices give their reasons.
 DEVICES = {}
 KINDS = {"hvn": "sg13_hv_nmos", "hvp": "sg13_hv_pmos", "lvp": "sg13_lv_pmos"}
 
