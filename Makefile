@@ -20,7 +20,7 @@ all: typical
 # Every bench once at tt, the loop over its whole load grid, then the table of rows. signoff sim exits
 # non-zero when a row is missed, which the table shows; it empties its folder first, so a missing table
 # means the run itself failed.
-typical: netlist deps
+typical: netlist layout deps
 	signoff sim $(CONFIG) $(filter-out loop,$(BENCHES)) --corner tt --samples 0 --out build/typical || true
 	signoff sim $(CONFIG) loop --corner tt $(LOOP_GRID) --out build/typical-loop || true
 	test -s build/typical/spec/table.md && test -s build/typical-loop/spec/table.md
@@ -41,18 +41,17 @@ build/.xschem:
 	mkdir -p $@
 
 # LAYOUT
-# layout/ea.py places ea's transistors in Magic from the kit's generators, and layout/passives.py its
-# capacitor arrays and resistors; the two are not joined yet. GDS is built, never committed.
-layout: build/layout/ea.gds build/layout/passives/ea_passives.gds
+# layout/ea.py draws the error amplifier in Magic from the kit's generators: transistors, capacitor
+# arrays, resistors and wiring, with KLayout adding the resistors' EXTBlock. GDS is built, never committed.
+KLAYOUT_PYTHON = $${PYTHON_EXE:?PYTHON_EXE names the Python with the klayout module}
+
+layout: build/layout/ea.gds
 
 build/layout/ea.gds: layout/ea.py
-	$(PYTHON) layout/ea.py
-
-build/layout/passives/ea_passives.gds: layout/passives.py
-	$${PYTHON_EXE:?PYTHON_EXE names the Python with the klayout module} layout/passives.py build/layout/passives
+	$(KLAYOUT_PYTHON) layout/ea.py
 
 layout-picture: build/layout/ea.gds
-	$${PYTHON_EXE:?PYTHON_EXE names the Python with the klayout module} layout/picture.py $< doc/ea_layout.png
+	$(KLAYOUT_PYTHON) layout/picture.py $< doc/ea_layout.png
 
 # bias and pdctl are typed out from their device lists
 schematics:
@@ -72,8 +71,9 @@ test: netlist deps
 	$(PYTHON) tools/ratings.py $(NETLISTS) src/notavo.spice
 
 # SIGN-OFF
-signoff: netlist
+signoff: netlist layout
 	signoff run $(CONFIG)
+	signoff run signoff/ea.toml
 
 # LOOP TABLE
 # The pass device's operating points at four corners feed the grid model of the load-tracking loop

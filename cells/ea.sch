@@ -9,7 +9,6 @@ T {STAGE 1: FOLDED CASCODE} 280 -520 0 0 0.3 0.3 {}
 T {STAGE 2 AND FEEDFORWARD} 1160 -520 0 0 0.3 0.3 {}
 T {POWER-DOWN} -40 380 0 0 0.3 0.3 {}
 T {COMPENSATION} 1960 -260 0 0 0.3 0.3 {}
-T {WIRE LOAD ESTIMATES} -40 620 0 0 0.3 0.3 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=MPB0 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -400 0 0 {name=lpb0g lab=ibn0}
@@ -335,26 +334,26 @@ C {lab_pin.sym} 2020 70 0 1 {name=lmbd2d lab=xb2}
 C {lab_pin.sym} 2020 100 0 1 {name=lmbd2b lab=VSS}
 T {as MBD1} 2040 140 0 0 0.15 0.15 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 250 0 0 {name=MBO1 l=1u w=40u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 250 0 0 {name=MBO1 l=1u w=20u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 250 0 0 {name=lmbo1g lab=xb1}
 C {lab_pin.sym} 2220 280 0 1 {name=lmbo1s lab=VSS}
 C {lab_pin.sym} 2220 220 0 1 {name=lmbo1d lab=f2}
 C {lab_pin.sym} 2220 250 0 1 {name=lmbo1b lab=VSS}
-T {40x: FB low pulls GATE down} 2240 290 0 0 0.15 0.15 {}
+T {20x: FB low pulls GATE down; 40x with the drawn wiring on xb1 and xb2 made a limit cycle at 0.1 mA} 2240 290 0 0 0.15 0.15 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 250 0 0 {name=MBO2 l=1u w=40u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 250 0 0 {name=MBO2 l=1u w=20u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2380 250 0 0 {name=lmbo2g lab=xb2}
 C {lab_pin.sym} 2420 280 0 1 {name=lmbo2s lab=VSS}
 C {lab_pin.sym} 2420 220 0 1 {name=lmbo2d lab=f1}
 C {lab_pin.sym} 2420 250 0 1 {name=lmbo2b lab=VSS}
-T {40x: FB high lets GATE up} 2440 290 0 0 0.15 0.15 {}
+T {20x: FB high lets GATE up, as MBO1} 2440 290 0 0 0.15 0.15 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 250 0 0 {name=MBO3 l=1u w=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 250 0 0 {name=MBO3 l=1u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2580 250 0 0 {name=lmbo3g lab=xb2}
 C {lab_pin.sym} 2620 280 0 1 {name=lmbo3s lab=VSS}
 C {lab_pin.sym} 2620 220 0 1 {name=lmbo3d lab=xp}
 C {lab_pin.sym} 2620 250 0 1 {name=lmbo3b lab=VSS}
-T {4x: FB high also pulls GATE up directly} 2640 290 0 0 0.15 0.15 {}
+T {2x: FB high also pulls GATE up directly; 4x rang at 3.3 V with the drawn wiring} 2640 290 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -400 0 0 {name=MBP1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2580 -400 0 0 {name=lmbp1g lab=xp}
@@ -387,46 +386,16 @@ C {lab_pin.sym} 2100 -130 0 0 {name=lrd2p lab=tail}
 C {lab_pin.sym} 2100 -70 0 0 {name=lrd2m lab=t2}
 T {as RD1} 2120 -60 0 0 0.15 0.15 {}
 
-C {sg13g2_pr/cap_cmim.sym} 2200 -100 0 0 {name=CM1 model=cap_cmim w=81.65e-6 l=81.65e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2200 -130 0 0 {name=lcm1a lab=GATE}
-C {lab_pin.sym} 2200 -70 0 0 {name=lcm1b lab=f1}
-T {Cm 4 x 10 pF: GATE to the N1-side cascode source} 2220 -60 0 0 0.15 0.15 {}
-
-C {sg13g2_pr/cap_cmim.sym} 2300 -100 0 0 {name=CM2 model=cap_cmim w=81.65e-6 l=81.65e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2300 -130 0 0 {name=lcm2a lab=GATE}
-C {lab_pin.sym} 2300 -70 0 0 {name=lcm2b lab=f1}
-T {part of Cm} 2320 -60 0 0 0.15 0.15 {}
-
-C {sg13g2_pr/cap_cmim.sym} 2400 -100 0 0 {name=CM3 model=cap_cmim w=81.65e-6 l=81.65e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2400 -130 0 0 {name=lcm3a lab=GATE}
-C {lab_pin.sym} 2400 -70 0 0 {name=lcm3b lab=f1}
-T {part of Cm} 2420 -60 0 0 0.15 0.15 {}
-
-C {sg13g2_pr/cap_cmim.sym} 2500 -100 0 0 {name=CM4 model=cap_cmim w=81.65e-6 l=81.65e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2500 -130 0 0 {name=lcm4a lab=GATE}
-C {lab_pin.sym} 2500 -70 0 0 {name=lcm4b lab=f1}
-T {part of Cm} 2520 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2200 -100 0 0 {name=CM model=cap_cmim w=27.1e-6 l=27.1e-6 m=36 spiceprefix=X}
+C {lab_pin.sym} 2200 -130 0 0 {name=lcm1a lab=f1}
+C {lab_pin.sym} 2200 -70 0 0 {name=lcm1b lab=GATE}
+T {Cm 40 pF as drawn: 36 units of 27.1 um, GATE to the N1-side cascode source; bottom plate on GATE, the driven side} 2220 -60 0 0 0.15 0.15 {}
 
 T {SUPPLY RIPPLE FEEDFORWARD} 1960 560 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 2800 -100 0 0 {name=CR1 model=cap_cmim w=81.65e-6 l=81.65e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2800 -130 0 0 {name=lcr1a lab=VIN}
-C {lab_pin.sym} 2800 -70 0 0 {name=lcr1b lab=rr}
-T {Cr 4 x 10 pF, equal to Cm: its VIN current makes GATE follow VIN, about 45 dB at 1 kHz} 2820 -60 0 0 0.15 0.15 {}
-
-C {sg13g2_pr/cap_cmim.sym} 2900 -100 0 0 {name=CR2 model=cap_cmim w=81.65e-6 l=81.65e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2900 -130 0 0 {name=lcr2a lab=VIN}
-C {lab_pin.sym} 2900 -70 0 0 {name=lcr2b lab=rr}
-T {part of Cr} 2920 -60 0 0 0.15 0.15 {}
-
-C {sg13g2_pr/cap_cmim.sym} 3000 -100 0 0 {name=CR3 model=cap_cmim w=81.65e-6 l=81.65e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3000 -130 0 0 {name=lcr3a lab=VIN}
-C {lab_pin.sym} 3000 -70 0 0 {name=lcr3b lab=rr}
-T {part of Cr} 3020 -60 0 0 0.15 0.15 {}
-
-C {sg13g2_pr/cap_cmim.sym} 3100 -100 0 0 {name=CR4 model=cap_cmim w=81.65e-6 l=81.65e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3100 -130 0 0 {name=lcr4a lab=VIN}
-C {lab_pin.sym} 3100 -70 0 0 {name=lcr4b lab=rr}
-T {part of Cr} 3120 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 -100 0 0 {name=CR model=cap_cmim w=27.1e-6 l=27.1e-6 m=36 spiceprefix=X}
+C {lab_pin.sym} 2800 -130 0 0 {name=lcr1a lab=rr}
+C {lab_pin.sym} 2800 -70 0 0 {name=lcr1b lab=VIN}
+T {Cr 40 pF as drawn, equal to Cm: its VIN current makes GATE follow VIN, about 45 dB at 1 kHz; bottom plate on VIN} 2820 -60 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 600 0 0 {name=MCR1 l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 600 0 0 {name=lmcr1g lab=vcn}
@@ -455,77 +424,6 @@ C {lab_pin.sym} 2620 570 0 1 {name=lmrs2d lab=rr2}
 C {lab_pin.sym} 2620 630 0 1 {name=lmrs2s lab=VSS}
 C {lab_pin.sym} 2620 600 0 1 {name=lmrs2b lab=VSS}
 T {as MRS1} 2640 640 0 0 0.15 0.15 {}
-
-C {capa.sym} 0 700 0 0 {name=Cw_ibn0 value=6f m=1}
-C {lab_pin.sym} 0 670 0 0 {name=lwa lab=ibn0}
-C {lab_pin.sym} 0 730 0 0 {name=lwb lab=VSS}
-C {capa.sym} 100 700 0 0 {name=Cw_ibn1 value=3f m=1}
-C {lab_pin.sym} 100 670 0 0 {name=lwc lab=ibn1}
-C {lab_pin.sym} 100 730 0 0 {name=lwd lab=VSS}
-C {capa.sym} 200 700 0 0 {name=Cw_ibp0 value=6f m=1}
-C {lab_pin.sym} 200 670 0 0 {name=lwe lab=ibp0}
-C {lab_pin.sym} 200 730 0 0 {name=lwf lab=VSS}
-C {capa.sym} 300 700 0 0 {name=Cw_ibp1 value=3f m=1}
-C {lab_pin.sym} 300 670 0 0 {name=lwg lab=ibp1}
-C {lab_pin.sym} 300 730 0 0 {name=lwh lab=VSS}
-C {capa.sym} 400 700 0 0 {name=Cw_tail value=3f m=1}
-C {lab_pin.sym} 400 670 0 0 {name=lwi lab=tail}
-C {lab_pin.sym} 400 730 0 0 {name=lwj lab=VSS}
-C {capa.sym} 500 700 0 0 {name=Cw_t1 value=2f m=1}
-C {lab_pin.sym} 500 670 0 0 {name=lwk lab=t1}
-C {lab_pin.sym} 500 730 0 0 {name=lwl lab=VSS}
-C {capa.sym} 600 700 0 0 {name=Cw_t2 value=2f m=1}
-C {lab_pin.sym} 600 670 0 0 {name=lwm lab=t2}
-C {lab_pin.sym} 600 730 0 0 {name=lwn lab=VSS}
-C {capa.sym} 700 700 0 0 {name=Cw_f1 value=4f m=1}
-C {lab_pin.sym} 700 670 0 0 {name=lwo lab=f1}
-C {lab_pin.sym} 700 730 0 0 {name=lwp lab=VSS}
-C {capa.sym} 800 700 0 0 {name=Cw_f2 value=3f m=1}
-C {lab_pin.sym} 800 670 0 0 {name=lwq lab=f2}
-C {lab_pin.sym} 800 730 0 0 {name=lwr lab=VSS}
-C {capa.sym} 900 700 0 0 {name=Cw_vcn value=3f m=1}
-C {lab_pin.sym} 900 670 0 0 {name=lws lab=vcn}
-C {lab_pin.sym} 900 730 0 0 {name=lwt lab=VSS}
-C {capa.sym} 1000 700 0 0 {name=Cw_vcp value=3f m=1}
-C {lab_pin.sym} 1000 670 0 0 {name=lwu lab=vcp}
-C {lab_pin.sym} 1000 730 0 0 {name=lwv lab=VSS}
-C {capa.sym} 1100 700 0 0 {name=Cw_p1 value=2f m=1}
-C {lab_pin.sym} 1100 670 0 0 {name=lww lab=p1}
-C {lab_pin.sym} 1100 730 0 0 {name=lwx lab=VSS}
-C {capa.sym} 1200 700 0 0 {name=Cw_p2 value=2f m=1}
-C {lab_pin.sym} 1200 670 0 0 {name=lwy lab=p2}
-C {lab_pin.sym} 1200 730 0 0 {name=lwz lab=VSS}
-C {capa.sym} 1300 700 0 0 {name=Cw_n1 value=5f m=1}
-C {lab_pin.sym} 1300 670 0 0 {name=lwaa lab=n1}
-C {lab_pin.sym} 1300 730 0 0 {name=lwab lab=VSS}
-C {capa.sym} 1400 700 0 0 {name=Cw_nd value=3f m=1}
-C {lab_pin.sym} 1400 670 0 0 {name=lwac lab=nd}
-C {lab_pin.sym} 1400 730 0 0 {name=lwad lab=VSS}
-C {capa.sym} 1500 700 0 0 {name=Cw_gate value=10f m=1}
-C {lab_pin.sym} 1500 670 0 0 {name=lwae lab=GATE}
-C {lab_pin.sym} 1500 730 0 0 {name=lwaf lab=VSS}
-C {capa.sym} 1600 700 0 0 {name=Cw_fd value=3f m=1}
-C {lab_pin.sym} 1600 670 0 0 {name=lwag lab=fd}
-C {lab_pin.sym} 1600 730 0 0 {name=lwah lab=VSS}
-C {capa.sym} 1800 700 0 0 {name=Cw_tb value=3f m=1}
-C {lab_pin.sym} 1800 670 0 0 {name=lwak lab=tb}
-C {lab_pin.sym} 1800 730 0 0 {name=lwal lab=VSS}
-C {capa.sym} 1900 700 0 0 {name=Cw_xb1 value=3f m=1}
-C {lab_pin.sym} 1900 670 0 0 {name=lwam lab=xb1}
-C {lab_pin.sym} 1900 730 0 0 {name=lwan lab=VSS}
-C {capa.sym} 2000 700 0 0 {name=Cw_xb2 value=3f m=1}
-C {lab_pin.sym} 2000 670 0 0 {name=lwao lab=xb2}
-C {lab_pin.sym} 2000 730 0 0 {name=lwap lab=VSS}
-C {capa.sym} 2100 700 0 0 {name=Cw_xp value=3f m=1}
-C {lab_pin.sym} 2100 670 0 0 {name=lwaq lab=xp}
-C {lab_pin.sym} 2100 730 0 0 {name=lwar lab=VSS}
-C {capa.sym} 2200 700 0 0 {name=Cw_rr value=5f m=1}
-C {lab_pin.sym} 2200 670 0 0 {name=lwas lab=rr}
-C {lab_pin.sym} 2200 730 0 0 {name=lwat lab=VSS}
-C {capa.sym} 2300 700 0 0 {name=Cw_rr2 value=2f m=1}
-C {lab_pin.sym} 2300 670 0 0 {name=lwau lab=rr2}
-C {lab_pin.sym} 2300 730 0 0 {name=lwav lab=VSS}
-T {about 0.1 fF/um: 20 to 60 um routes, GATE 100 um inside the core} 0 760 0 0 0.15 0.15 {}
 
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=VSS}

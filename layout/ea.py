@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-# Places the error amplifier ea in Magic from the kit's device generators and writes build/layout/ea.gds.
+# Places the error amplifier ea in Magic from the kit's device generators and writes build/layout/ea.gds:
+# the transistors in five rows below, Cm, Cr and the input pair's resistors above them, joined by Metal3
+# tracks and Metal4 trunks. Run with the Python that has the klayout module ($PYTHON_EXE), which adds the
+# EXTBlock layer that Magic leaves off the rppd resistors.
 import json
 import os
 import re
@@ -104,9 +107,9 @@ plain("MBS1", "hvn", 3, 2, 3, "xb1", "ibp0", "VSS", "VSS")
 plain("MBS2", "hvn", 3, 2, 3, "xb2", "ibp0", "VSS", "VSS")
 plain("MBD1", "hvn", 1, 1, 1, "xb1", "xb1", "VSS", "VSS")
 plain("MBD2", "hvn", 1, 1, 1, "xb2", "xb2", "VSS", "VSS")
-plain("MBO1", "hvn", 40, 1, 40, "f2", "xb1", "VSS", "VSS")
-plain("MBO2", "hvn", 40, 1, 40, "f1", "xb2", "VSS", "VSS")
-plain("MBO3", "hvn", 4, 1, 4, "xp", "xb2", "VSS", "VSS")
+plain("MBO1", "hvn", 20, 1, 20, "f2", "xb1", "VSS", "VSS")
+plain("MBO2", "hvn", 20, 1, 20, "f1", "xb2", "VSS", "VSS")
+plain("MBO3", "hvn", 2, 1, 2, "xp", "xb2", "VSS", "VSS")
 plain("MCR1", "hvn", 4, 1, 2, "f2", "vcn", "rr", "VSS")
 plain("MRS1", "hvn", 4, 2, 2, "rr", "ibp0", "VSS", "VSS")
 plain("MCR2", "hvn", 4, 1, 2, "f1", "vcn", "rr2", "VSS")
@@ -122,6 +125,12 @@ ROWS = [
     ["MNB0", "MNB1", "MCN", "MCPS", "M12", "MF1", "MBS1", "MBS2", "MBD1", "MBD2", "MBO1", "MBO2",
      "MBO3", "MSN0", "MSN1", "MSN", "MST", "MSF1", "MSF2", "MSR1", "MSR2", "MBST"],
 ]
+
+# The booster's two sides swing rail to rail as it switches. Beside each other or beside a bias or
+# input net they set the loop ringing at 0.1 mA (doc/failures.md): each of their tracks runs between
+# two VSS tracks, at one end of its channel, and their trunks take the two ends of the trunk set.
+SHIELDED = ("xb1", "xb2")
+
 
 PORTS = ["VIN", "VSS", "VREF", "FB", "SS", "GATE", "VOUT", "pd", "pdb", "ibn0", "ibn1", "ibp0", "ibp1"]
 
@@ -188,6 +197,109 @@ def read_cell(cell):
     return dict(extent=extent, columns=columns, pads=pads)
 
 
+# PASSIVES
+# Cm and Cr as 6 x 6 arrays of 27.1 um cap_cmim: 36 units give 39.8 pF in the kit's model (1.5 fF/um2
+# and 0.19 fF/um give 40.4 pF by hand), the 40 pF of the schematic. Bottom plates (Metal5) sit on the
+# quiet side, GATE for Cm and VIN for Cr, so that the substrate's capacitance loads driven nets and not
+# f1 or rr. RD1 and RD2 are two straight 292 um rppd strips (no bends, so the schematic's l holds)
+# between two dummy strips on the guard ring (VSS). Each net leaves on Metal3 at the bottom edge.
+CAP_UNIT = 27.1
+CAP_N = 6
+CAP_PITCH = CAP_UNIT + 2 * 0.6 + 0.6
+CAP_HALF_X, CAP_HALF_Y = CAP_N * CAP_PITCH / 2 - 0.3, CAP_N * CAP_PITCH / 2  # tabs reach 0.3 past the plates
+RES_L = 292.0
+RES_HALF_X, RES_HALF_Y = 2.74, RES_L / 2 + 1.45  # rppd nx 4 about its centre (its p-well)
+
+
+def passives():
+    """Writes ea_passives.mag; returns its pins {net: x centre} on the bottom edge (y 0 to 2) and its box."""
+    tcl, pins = [], {}
+
+    def paint(layer, x1, y1, x2, y2):
+        tcl.append(f"box values {x1:.3f}um {y1:.3f}um {x2:.3f}um {y2:.3f}um; paint {layer}")
+
+    def pin(net, x1, x2, top):
+        paint("m3", x1, 0, x2, top)
+        tcl.append(f"box values {x1:.3f}um 0um {x2:.3f}um 2um; label {net} c m3")
+        pins[net] = (x1 + x2) / 2
+
+    def stack(x, yc, top):
+        """Metal5 (TopMetal1 too when top) down to Metal3; cuts on one plane in Magic sit side by side."""
+        for layer in ("m5", "m4", "m3") + (("m6",) if top else ()):
+            paint(layer, x - 1.0, yc - 1.0, x + 2.5, yc + 1.0)
+        if top:
+            paint("via5", x - 0.5, yc - 0.5, x + 0.5, yc + 0.5)
+        paint("via4", x + 1.0, yc - 0.5, x + 2.0, yc + 0.5)
+        paint("via3", x - 0.5, yc - 0.5, x + 0.5, yc + 0.5)
+
+    def place(name, gen, params, x, y):
+        tcl.append(f"box 0 0 0 0; magic::gencell sg13g2::{gen} {name} {params}")
+        tcl.append(f"select cell {name}; move to {x:.3f}um {y:.3f}um; select clear")
+
+    def capacitor(name, x, y, bottom, top, bottom_at, top_at, bottom_from=None, top_from=None):
+        """An array whose columns' bottom tabs (Metal5) and top strips (TopMetal1) meet on bars below it."""
+        place(name, "cap_cmim", f"w {CAP_UNIT} l {CAP_UNIT} nx {CAP_N} ny {CAP_N}", x, y)
+        centres = [x + CAP_HALF_X + (k - (CAP_N - 1) / 2) * CAP_PITCH for k in range(CAP_N)]
+        for cx in centres:
+            paint("m5", cx - 0.5, y - 2.5, cx + 0.5, y + 0.1)
+            paint("m6", cx - 0.82, y - 6.5, cx + 0.82, y + 0.1)
+        paint("m5", min(bottom_from or centres[0], centres[0]) - 0.5, y - 2.5, centres[-1] + 0.5, y - 1.5)
+        paint("m6", min(top_from or centres[0], centres[0]) - 0.82, y - 6.5, centres[-1] + 0.82, y - 4.5)
+        stack(bottom_at, y - 2.0, False)
+        stack(top_at, y - 5.5, True)
+        pin(bottom, bottom_at - 0.75, bottom_at + 0.75, y - 2.0)
+        pin(top, top_at - 0.75, top_at + 0.75, y - 5.5)
+
+    xc, yr = 9.0, 9.0  # Cr lower left
+    ym = yr + 2 * CAP_HALF_Y + 9.0  # Cm lower left: its bars run down the left side past Cr
+    rx, ry = xc + 2 * CAP_HALF_X + 9.2, 6.0 + RES_HALF_Y  # resistor centre
+    capacitor("cr", xc, yr, "VIN", "rr", xc + 28.0, xc + 62.0)
+    capacitor("cm", xc, ym, "GATE", "f1", 1.5, 5.5, bottom_from=1.5, top_from=5.5)
+
+    # Strips 0 and 3 are dummies on the guard ring (VSS); 1 is RD1 (tail to t1), 2 is RD2 (tail to t2)
+    place("rd", "rppd", f"w 0.5 l {RES_L} nx 4 bar 0 guard 1 vias 0", rx - RES_HALF_X, ry - RES_HALF_Y)
+    head = RES_L / 2 + 0.095, RES_L / 2 + 0.385  # end pads' Metal1, y about the centre
+    for s in (-1, 1):
+        lo, hi = ry + s * head[0], ry + s * head[1]
+        paint("m1", rx - 2.36, min(lo, hi), rx - 1.24, max(lo, hi))
+        paint("m1", rx + 1.24, min(lo, hi), rx + 2.36, max(lo, hi))
+    top_lo, top_hi = ry + head[0], ry + head[1]
+    bot_lo, bot_hi = ry - head[1], ry - head[0]
+    # tail: both upper ends, out over the ring on Metal2, down on Metal3 at the right
+    paint("m1", rx - 0.72, top_lo, rx + 0.72, top_hi)
+    paint("via1", rx - 0.18, top_lo + 0.005, rx + 0.18, top_hi - 0.005)
+    paint("m2", rx - 0.18, top_lo, rx + 0.18, ry + RES_HALF_Y + 1.5)
+    paint("m2", rx - 0.18, ry + RES_HALF_Y + 1.0, rx + 7.7, ry + RES_HALF_Y + 1.5)
+    paint("m2", rx + 5.8, ry + RES_HALF_Y + 0.5, rx + 7.7, ry + RES_HALF_Y + 2.0)
+    paint("m3", rx + 5.8, ry + RES_HALF_Y + 0.5, rx + 7.7, ry + RES_HALF_Y + 2.0)
+    paint("via2", rx + 6.25, ry + RES_HALF_Y + 0.75, rx + 7.25, ry + RES_HALF_Y + 1.75)
+    pin("tail", rx + 6.0, rx + 7.5, ry + RES_HALF_Y + 1.0)
+    # t1, t2: lower ends, out under the ring on Metal2
+    for net, s in (("t1", -1), ("t2", 1)):
+        a, b = sorted((rx + s * 0.31, rx + s * 0.67))
+        paint("via1", a, bot_lo + 0.005, b, bot_hi - 0.005)
+        paint("m2", a, ry - RES_HALF_Y - 1.5, b, bot_hi)
+        paint("m2", min(a, rx + s * 3.0), ry - RES_HALF_Y - 1.5, max(b, rx + s * 3.0), ry - RES_HALF_Y - 1.0)
+        px = rx + s * 3.75
+        paint("m2", px - 0.95, ry - RES_HALF_Y - 2.0, px + 0.95, ry - RES_HALF_Y - 0.5)
+        paint("m3", px - 0.95, ry - RES_HALF_Y - 2.0, px + 0.95, ry - RES_HALF_Y - 0.5)
+        paint("via2", px - 0.5, ry - RES_HALF_Y - 1.75, px + 0.5, ry - RES_HALF_Y - 0.75)
+        pin(net, px - 0.75, px + 0.75, ry - RES_HALF_Y - 1.0)
+    # VSS: from the ring's left side
+    paint("m1", rx - 7.0, ry - 120.0, rx - 2.2, ry - 118.0)
+    paint("m2", rx - 9.0, ry - 120.0, rx - 5.0, ry - 118.0)
+    paint("via1", rx - 6.5, ry - 119.5, rx - 5.5, ry - 118.5)
+    paint("m3", rx - 9.0, ry - 120.0, rx - 7.0, ry - 118.0)
+    paint("via2", rx - 8.5, ry - 119.5, rx - 7.5, ry - 118.5)
+    pin("VSS", rx - 8.5, rx - 7.0, ry - 119.0)
+
+    (OUT / "ea_passives.mag").unlink(missing_ok=True)  # load would add to an old drawing
+    log = magic("\n".join(["load ea_passives -silent", *tcl, "select top cell",
+                           'puts "BBOX [box values]"', "writeall force"]), "ea_passives")
+    box = [float(v) for v in re.search(r"^BBOX (.*)$", log, re.M).group(1).split()]  # um
+    return pins, box
+
+
 # TOP CELL
 class Top:
     def __init__(self):
@@ -225,13 +337,20 @@ class Top:
 
 
 class Channel:
-    """A band of Metal3 tracks, one for each net that reaches it."""
+    """A band of Metal3 tracks, one for each net that reaches it, and VSS shields (None) round noisy ones."""
 
     def __init__(self, nets, y_edge, downward):
         self.nets = list(dict.fromkeys(nets))
-        self.height = CHANNEL_MARGIN * 2 + TRACK_PITCH * max(len(self.nets) - 1, 0)
+        noisy = [net for net in SHIELDED if net in self.nets]
+        quiet = [net for net in self.nets if net not in noisy]
+        slots = [None, noisy[0], None] if noisy else []
+        slots += quiet + ([None, noisy[1], None] if len(noisy) > 1 else [])
+        self.height = CHANNEL_MARGIN * 2 + TRACK_PITCH * max(len(slots) - 1, 0)
         sign = -1 if downward else 1
-        self.y = {net: y_edge + sign * (CHANNEL_MARGIN + TRACK_PITCH * k) for k, net in enumerate(self.nets)}
+        ys = [y_edge + sign * (CHANNEL_MARGIN + TRACK_PITCH * k) for k in range(len(slots))]
+        self.y = {net: y for net, y in zip(slots, ys) if net}
+        self.shields = [(y, slots[k - 1] if k and slots[k - 1] else slots[k + 1])
+                        for k, (net, y) in enumerate(zip(slots, ys)) if net is None]  # (y, net shielded)
         self.reach = {net: [] for net in self.nets}  # x of every connection
 
 
@@ -243,8 +362,23 @@ def build():
     assert placed == set(DEVICES), set(DEVICES) ^ placed
     top = Top()
     channels = []
+
+    # Passives above the rows, their pins dropping on Metal2 to a channel of their own
+    pins, box = passives()
+    below = Channel(list(pins), 0, downward=True)
+    px, py = TAP_LEAD + 0.6 - box[0], below.height + 0.2
+    top.uses.append(("ea_passives", "passives", px, py, box))
+    passive_channel = Channel(list(pins), py, downward=True)
+    for net, x in pins.items():
+        cx = px + x
+        top.via("via2", cx, py + 1.0)
+        top.vertical("metal2", cx, passive_channel.y[net] - STRIP / 2, py + 1.0 + STRIP / 2)
+        top.via("via2", cx, passive_channel.y[net])
+        passive_channel.reach[net].append(cx)
+    channels.append(passive_channel)
+
     y = 0.0
-    right = 0.0
+    right = px + box[2]
     for row in ROWS:
         specs = [(name, DEVICES[name], geometry[name]) for name in row]
         kinds = {spec["kind"] for _, spec, _ in specs}
@@ -284,7 +418,9 @@ def build():
             top.box(diffusion, tap_x1, tap_y - 0.25, tap_x2, tap_y + 0.25)
             top.box(contact, tap_x1 + 0.2, tap_y - 0.08, tap_x2 - 0.2, tap_y + 0.08)
             via_x = tap_x1 - TAP_LEAD
-            top.box("metal1", via_x, tap_y - 0.08, tap_x1 + 0.4, tap_y + 0.08)
+            # Metal1 over the whole contact row, past its ends: Magic places the cuts by the row's length,
+            # and a cut near the end needs the endcap enclosure (M1.c1)
+            top.box("metal1", via_x, tap_y - 0.16, tap_x2 - 0.05, tap_y + 0.16)
             top.via("via1", via_x, tap_y)
             top.vertical("metal2", via_x, tap_y, upper.y[net] + STRIP / 2)
             top.via("via2", via_x, upper.y[net])
@@ -302,7 +438,10 @@ def build():
     for channel in channels:
         for net in channel.nets:
             count[net] = count.get(net, 0) + 1
-    trunked = [net for net in count if count[net] > 1 or net in PORTS]
+    trunked = [net for net in count if (count[net] > 1 or net in PORTS) and net not in SHIELDED]
+    trunked.remove("VSS")
+    trunked.remove("VIN")
+    trunked = [SHIELDED[0], "VSS"] + trunked + ["VIN", SHIELDED[1]]
     trunk_x = {net: right + 2 + TRUNK_PITCH * k for k, net in enumerate(trunked)}
     spans = {}
     for channel in channels:
@@ -313,6 +452,11 @@ def build():
             if net in trunk_x:
                 top.via("via3", end, channel.y[net])
                 spans.setdefault(net, []).append(channel.y[net])
+        for y, noisy in channel.shields:
+            end = max(trunk_x[noisy], trunk_x["VSS"]) + 0.5
+            top.horizontal("metal3", y, min(channel.reach[noisy]) - 1.0, end)
+            top.via("via3", trunk_x["VSS"], y)
+            spans.setdefault("VSS", []).append(y)
     for net, ys in spans.items():
         top.vertical("metal4", trunk_x[net], min(ys) - STRIP, max(ys) + STRIP)
         if net in PORTS:
@@ -321,9 +465,19 @@ def build():
     missing = [p for p in PORTS if p not in spans]
     assert not missing, missing
     top.write(OUT / "ea.mag")
-    log = magic("load ea\nselect top cell\nexpand\ngds write ea.gds", "ea_gds")
-    if not (OUT / "ea.gds").exists():
+    (OUT / "ea.gds").unlink(missing_ok=True)
+    magic("load ea\nselect top cell\nexpand\ngds write ea_magic.gds", "ea_gds")
+    if not (OUT / "ea_magic.gds").exists():
         sys.exit("ea.py: Magic wrote no GDS; see " + str(OUT / "ea_gds.log"))
+    # EXTBlock (111/0) over every rppd body (PolyRes, 128/0), which Magic does not write
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(OUT / "ea_magic.gds"))
+    cell = layout.cell("ea")
+    bodies = db.Region(cell.begin_shapes_rec(layout.layer(128, 0))).merged()
+    assert not bodies.is_empty(), "no rppd body in the drawing"
+    cell.shapes(layout.layer(111, 0)).insert(bodies)
+    layout.write(str(OUT / "ea.gds"))
     json.dump({"trunks": trunk_x}, open(OUT / "ea.json", "w"), indent=1)
 
 

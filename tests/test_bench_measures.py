@@ -88,3 +88,34 @@ def test_lv_stress_without_its_nodes_gives_no_figure(tmp_path):
     figures, said = run_bench("lv_stress", "lv_stress_missing.spice", tmp_path)
     assert "lv_max_v" not in figures
     assert any("not found" in line for line in said)
+
+
+# ERROR AMPLIFIER GAIN
+# The stand-in's ea has a gain of 1000 with one pole at 100 Hz and a common-mode gain of 10, in a loop
+# that holds VSNS at 1.2 V. With the signal on VREF alone its GATE over FB - VREF reads 44 dB.
+def common_mode_db(said):
+    for line in said:
+        match = re.match(r"ea_gain: common-mode gain at 10 Hz (\S+) dB$", line)
+        if match:
+            return float(match.group(1))
+    return None
+
+
+def test_ea_gain_of_a_known_amplifier(tmp_path):
+    figures, said = run_bench("ea_gain", "ea_gain_known.spice", tmp_path)
+    assert figures["ea_gain_db"] == pytest.approx(60.0, abs=0.5)
+    assert figures["ea_ugf_hz"] == pytest.approx(1e5, rel=0.05)
+    assert common_mode_db(said) == pytest.approx(20.0, abs=0.5)
+
+
+@pytest.mark.parametrize("stand_in, reason", [
+    ("ea_gain_inverted.spice", "sign is wrong"),
+    ("ea_gain_off.spice", "not within 1% of 1.2 V"),
+    ("ea_gain_no_gate.spice", "not found"),
+    ("ea_gain_no_fb.spice", "not found"),
+])
+def test_ea_gain_gives_no_figure(tmp_path, stand_in, reason):
+    figures, said = run_bench("ea_gain", stand_in, tmp_path)
+    assert "ea_gain_db" not in figures
+    assert "ea_ugf_hz" not in figures
+    assert any(reason in line for line in said)

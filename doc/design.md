@@ -217,6 +217,40 @@ transistors in LVS, and the passives part had zero DRC errors and matched its ow
 reports show that the kit's deck ran LU.b and the wide-line rules M1.e, M1.f and M2.e to M5.f. No
 configuration simulates the layout yet.
 
+## Gain of the error amplifier
+
+signoff/ea.toml (kind analog) holds one row on ea: its differential gain from FB - VREF to GATE at
+10 Hz, with ea driving the pass device's gate inside the whole regulator (benches/ea_gain.sp, 1 mA
+into 100 pF). A bench on ea alone found no DC operating point at any corner (GATE at a rail, the bias
+cell at its zero-current solution), so the bench closes the loop and reads ea's two inputs and its
+output wherever the loop puts them. It refuses an operating point found only by the transient
+fallback, a sense node more than 1% from 1.2 V, and a gain whose phase at 10 Hz shows GATE falling
+as FB rises. It runs two small-signal sweeps, one with the signal on VREF and one with it in the
+load current, and solves GATE = Ad (FB - VREF) + Acm (FB + VREF)/2 for both gains. With the signal
+on VREF alone the loop holds FB - VREF near zero against a whole common-mode signal, and that
+reading gave 42.0 dB at ff_cold and 32.2 dB at ff_hot (doc/failures.md, "Common mode read as gain").
+
+The row's 56 dB is the loop's need at DC, taken from the loop table: from 0 to 20 mA GATE moves by
+the integral of dI/gmPT, 0.53 V at ff_cold to 0.75 V at ss_hot. Of the accuracy row's 2%, the
+grid model's offset budget takes 1.8% at three sigma. The remaining 0.2%, 2.4 mV at VOUT or 1.2 mV at
+FB, needs a gain of 0.75 V / 1.2 mV = 625.
+
+| Corner | Gain at 10 Hz | Phase at 10 Hz | Unity gain | Common-mode gain at 10 Hz |
+|---|---|---|---|---|
+| tt, 1.8 V | 66.6 dB | -79.6 deg | 21.7 kHz | -54.9 dB |
+| tt, 3.3 V | 66.7 dB | -82.0 deg | 21.7 kHz | -17.5 dB |
+| ff_cold, 3.3 V | 68.6 dB | -77.9 deg | 27.5 kHz | -15.2 dB |
+| ff_hot, 3.3 V | 68.2 dB | -76.7 deg | 26.4 kHz | -5.2 dB |
+| ss_cold, 1.5 V | no operating point without the transient fallback | | | |
+| ss_hot, 1.5 V | VSNS at 1.183 V, 1.4% low: no figure | | | |
+
+Figures are *schematic*, from `signoff sim signoff/ea.toml ea_gain --corner CORNER` (tt at 3.3 V with
+`--at vdd=3.3`). The phase of -77 to -82 degrees puts ea's own pole near 2 Hz, so its DC gain is
+about 15 dB above the 10 Hz figure: 81.5 dB at tt in a scratch run of the bench with its sweeps
+started at 0.01 Hz. The common-mode gain rises from -55 dB at 1.8 V to -5 to -18 dB at 3.3 V, a
+rejection of 73 to 84 dB there; its cause was not looked into. The row is open at ss_cold and ss_hot
+(signoff/pending), and its layout item waits for ea's joined layout.
+
 ## What is not met yet
 
 signoff/pending lists every row that misses, with its best figure. The error amplifier is still the

@@ -190,3 +190,14 @@ is in cells/ea.sch yet; doc/design.md has their figures.
 - A row on ea alone, its open-loop gain from FB to GATE with the pass device as load, finds no DC
   operating point by itself at any corner: with FB fixed, GATE sits at a rail and the bias cell falls
   to its zero-current solution. A set-current loop on FB converged at tt only. The row stays open.
+
+## Gain of ea
+
+- **Common mode read as gain.** The first version of the ea gain bench put the small signal on VREF
+  and divided GATE by FB - VREF. The loop holds FB - VREF at the signal over the loop gain, while
+  both inputs carry the whole signal as common mode, so the reading is Ad plus Acm times the loop
+  gain. It gave 67.0 dB at tt, 42.0 dB at ff_cold and 32.2 dB at ff_hot, where the ea's common-mode
+  gain at 3.3 V is -15 and -5 dB, against 66.6, 68.6 and 68.2 dB for Ad. A second sweep with the
+  signal in the load current moves FB against a quiet VREF, and the bench now solves the two sweeps
+  for Ad and Acm. The bench's test has a stand-in with a common-mode gain of 10, on which the reading
+  from VREF alone is 44 dB instead of 60 dB.
