@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Renders a GDS to a small PNG with KLayout; run by make layout-picture.
+# Renders a GDS to a small PNG with KLayout, sized to the drawing's aspect; run by make layout-picture.
 import sys
 
 import klayout.lay as lay
@@ -9,4 +9,6 @@ view = lay.LayoutView()
 view.load_layout(gds)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1200, 800)
+box = view.cellview(0).layout().top_cell().dbbox()
+height = 900
+view.save_image(png, max(300, int(height * box.width() / box.height()) + 60), height)

@@ -7,16 +7,13 @@ three-stage with negative active-feedback frequency compensation (NAFFC): Cm run
 device's gate into the N1-side cascode source of a folded-cascode first stage, and a feedforward
 transconductor from N1 drives the output. Every block is sg13_hv where it meets the battery rail.
 
-Every block is transistors on the schematic and the regulator works at the typical corner. This
-revision adds the grid model of the loop, the power-down holds, benches that refuse an operating
-point found only by ngspice's transient fallback, and rows for gate slew, thin-oxide stress, ripple,
-mismatch and the loop across the battery range. The error amplifier is still the first circuit's,
-with its dead-zone slew booster: the load-tracking amplifier that the grid model and the scratch
-variants point to is not in the cell yet (doc/design.md, "Load tracking on the schematic"). The
-error amplifier is drawn in Magic in two parts that are not yet joined (`make layout`: layout/ea.py
-for the transistors, layout/passives.py for Cm, Cr and the input pair's resistors); each part passed
-DRC with zero errors and an LVS match in its own scratch run, and no configuration simulates the
-layout yet. The corners are not closed, and the real-number model is not written.
+Every block is transistors and the regulator works at the typical corner. The error amplifier ea is
+drawn in Magic by one script (`make layout`, layout/ea.py), passes the kit's DRC with zero errors and
+matches its schematic in LVS, and every bench simulates its extracted netlist (capacitance only); the
+other cells are simulated from their schematics. The error amplifier is still the first circuit's,
+with its dead-zone slew booster, now at half its output strength: the load-tracking amplifier that
+the grid model and the scratch variants point to is not in the cell yet (doc/design.md, "Load
+tracking on the schematic"). The corners are not closed, and the real-number model is not written.
 signoff/pending lists all that is open.
 
 ## Block diagram
@@ -76,6 +73,32 @@ is build/signoff/notavo/spec/table.md. Rows marked open stand in signoff/pending
 | soft-start level (project) | 0.9 to 1.4 V | 1.05 V | 1.00 to 1.10 V, also over 10 seeds | met, every corner |
 | power-down current (project) | at most 1 uA | 0.04 uA | 0.02 to 0.16 uA | met, every corner |
 
+## Layout of the error amplifier
+
+![ea as drawn by layout/ea.py](doc/ea_layout.png)
+
+layout/ea.py places ea's 56 transistors from the kit's Magic generators in five rows (the input pair a
+common-centroid cross-quad with dummies; the folding sinks and the load mirror interdigitated A B B A
+with dummies; a substrate or well tie strip on every row), Cm and Cr above them as cap_cmim arrays
+with their bottom plates on the driven side, and the input pair's two rppd resistors between dummy
+strips. doc/design.md ("Layout of the error amplifier") gives the details.
+
+| Part | Size | Area | Source |
+|---|---|---|---|
+| ea, whole cell | 273 x 477 um | 119,570 um2 | signoff run signoff/ea.toml, figure ea.area_um2 (drawn) |
+| Cm, GATE to f1 | 36 cap_cmim of 27.1 x 27.1 um, 39.8 pF in the kit's model | 734 um2 of plate each, 26,440 um2 in all; the array 173 x 173 um | layout/ea.py, drawn |
+| Cr, VIN to rr | as Cm | as Cm | layout/ea.py, drawn |
+
+Checks, each in `signoff run signoff/ea.toml` (kind analog), which CI runs: DRC in the kit's KLayout
+deck with zero errors, LVS by netgen against build/ea.spice, and extraction with capacitance only.
+The specification asks for an own script measuring the latch-up tie distance and the wide-line
+spacing. It is not written, because the sign-off deck measures them: the DRC report of that run
+(build/signoff/ea/drc/front.lyrdb and back.lyrdb) lists LU.b (N+ diffusion at most 20 um from a
+substrate tie), M1.e and M1.f, M2.e to M5.f, and TopMetal2's wide-line rule TM2.bR among the rules
+that ran, each with no error. The planted fault tests/faults/pair_cross_swap.patch draws one of the
+input pair's two FB wells with its gates on VREF; DRC stays clean and the lvs check on ea catches it
+(7 lv PMOS in the layout against 6 in the schematic).
+
 ## Running it
 
 Tools: ngspice, xschem and the ihp-sg13g2 kit under PDK_ROOT, Magic and KLayout's Python module
@@ -93,16 +116,17 @@ make test     # tests of the project's own measurement code and the device-ratin
 `make signoff` runs the whole sign-off at every corner, `make looptable` regenerates doc/looptable.md
 from the pass device's operating points (its grid search takes about 20 s), and `make crossings` runs
 each block's shortest bench at the crossings of the specification's ranges, outside CI
-(configuration crossings/notavo_crossings.toml; results in doc/design.md). `make layout` builds the
-error amplifier's two layout parts into build/layout/; CI does not build them yet.
+(configuration crossings/notavo_crossings.toml; results in doc/design.md). `make layout` draws the
+error amplifier into build/layout/ea.gds, which CI builds before it signs off, and `make layout-picture`
+renders doc/ea_layout.png from it.
 
 | Folder | Contents |
 |---|---|
 | cells/ | xschem schematics, one cell each, netlisted into build/; bias and pdctl are typed out by tools/schematic (make schematics) |
 | src/notavo.spice | the top level, which only connects the cells |
-| layout/ | Magic layout scripts of the error amplifier: ea.py (transistors), passives.py (capacitors and resistors) |
+| layout/ | ea.py, the Magic script that draws the error amplifier; picture.py, which renders doc/ea_layout.png |
 | benches/ | one ngspice deck per bench |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations (notavo.toml, the regulator; ea.toml, the error amplifier alone with its layout), the locked limits and the pending list |
 | crossings/ | the configuration of the crossings run, outside CI |
 | tools/ | the loop-gain measurement, the grid model and loop table, the device-rating check, the schematic writer |
-| tests/ | their tests, the bench measures' tests on stand-ins, cases and the planted start-up fault |
+| tests/ | their tests, the bench measures' tests on stand-ins, cases and the planted faults (start-up, layout) |

@@ -4,7 +4,7 @@ These notes cover the regulator on the schematic: every block as transistors, re
 typical corner, with the first circuit's error amplifier and the work towards its successor. Figures marked *hand* come from the chapter-5 equations of "A Low-Dropout
 Regulator with Negative Active-Feedback Frequency Compensation" (Huang, master's thesis, chapters 3
 and 5) with operating points from the kit; figures marked *schematic* come from ngspice runs of the
-schematic netlists, named with the bench that made them. Nothing here is from a drawn layout yet.
+schematic netlists, named with the bench that made them, unless they say they come from the extracted ea.
 
 ## Loop
 
@@ -198,24 +198,31 @@ set g_ma), the 12 uA sink at VOUT, and the booster and ripple feedforward branch
 
 ## Layout of the error amplifier
 
-The error amplifier is drawn from the kit's Magic generators by two scripts, which are not joined yet.
+One script, layout/ea.py (`make layout`), draws ea from the kit's Magic generators and writes
+build/layout/ea.gds; KLayout adds the EXTBlock layer over the rppd bodies, which Magic leaves off.
 
-- layout/ea.py places the transistors in five rows: hv PMOS, two rows of input-pair wells, and two hv
-  NMOS rows. The input pair is a cross-quad of four wells (FB's device in the t1 wells, VREF's and SS's
-  in the t2 wells, A B over B A) with a dummy finger at each end of every well. The folding sinks
-  share one device in A B B A order with end dummies, and so does the PMOS load mirror. Each
-  diffusion column and gate runs on Metal2 to its net's Metal3 track in the channel above or below
-  its row, and Metal4 trunks at the right join the tracks and carry the ports. A tap strip over each
-  row, and one in each input-pair well, ties the substrate and wells.
-- layout/passives.py draws Cm and Cr as 6 by 6 arrays of 27.1 um cap_cmim units (39.8 pF each in the
-  kit's model) with bottom plates on GATE and VIN, and the two 292 um rppd strips between dummy strips
-  in one ring. The kit's Magic generator stops at 30 um a side, so the schematic's 81.65 um units
-  change to these when the parts are joined.
+- Transistors in five rows: hv PMOS, two rows of input-pair wells, and two hv NMOS rows. The input
+  pair is a cross-quad of four wells (FB's device in the t1 wells, VREF's and SS's in the t2 wells,
+  A B over B A) with a dummy finger at each end of every well. The folding sinks share one device in
+  A B B A order with end dummies, and so does the PMOS load mirror. Each diffusion column and gate
+  runs on Metal2 to its net's Metal3 track in the channel above or below its row, and Metal4 trunks
+  at the right join the tracks and carry the ports. A tap strip over each row, and one in each
+  input-pair well, ties the substrate and wells; no N+ diffusion outside a well is more than one row
+  (under 20 um) from a substrate tie, and the kit's LU.b rule ran clean on it.
+- Cm and Cr above the rows, as 6 by 6 arrays of 27.1 um cap_cmim units (39.8 pF each in the kit's
+  model; 734 um2 of plate a unit, 26,440 um2 an array), bottom plates on GATE and VIN, the driven sides. The
+  kit's Magic generator stops at 30 um a side, so the schematic moved from four 81.65 um units to
+  36 units of 27.1 um, with the top plate first as LVS reads it.
+- RD1 and RD2 as two straight 292 um rppd strips between dummy strips on VSS, in one guard ring.
+- The booster's two sides, xb1 and xb2, swing rail to rail. Their tracks each run between two VSS
+  tracks at one end of a channel, and their trunks take the two ends of the trunk set
+  (doc/failures.md, "Layout of ea").
 
-In scratch sign-off runs of kind analog, the transistor part had zero DRC errors and matched ea's
-transistors in LVS, and the passives part had zero DRC errors and matched its own schematic. Those DRC
-reports show that the kit's deck ran LU.b and the wide-line rules M1.e, M1.f and M2.e to M5.f. No
-configuration simulates the layout yet.
+ea measures 273 by 477 um, 119,570 um2 (signoff run signoff/ea.toml, figure ea.area_um2). In that
+run DRC in the kit's KLayout deck had zero errors and netgen matched the layout to build/ea.spice.
+Its DRC report (build/signoff/ea/drc/) lists the rules that ran: LU.b, the wide-line spacing rules
+M1.e, M1.f, M2.e to M5.f and TopMetal2's TM2.bR, with TM1.a, TM1.b, TM2.a and TM2.b. The extracted
+netlist (capacitance only) is what every bench of signoff/notavo.toml simulates for ea.
 
 ## Gain of the error amplifier
 

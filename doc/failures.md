@@ -189,7 +189,24 @@ is in cells/ea.sch yet; doc/design.md has their figures.
   itself. The script generates one cell for each distinct device and keeps its own names.
 - A row on ea alone, its open-loop gain from FB to GATE with the pass device as load, finds no DC
   operating point by itself at any corner: with FB fixed, GATE sits at a rail and the bias cell falls
-  to its zero-current solution. A set-current loop on FB converged at tt only. The row stays open.
+  to its zero-current solution. A set-current loop on FB converged at tt only. The bench that replaced
+  it closes the loop instead ("Gain of ea").
+- With the extracted ea in the loop, the function bench at tt failed: 23% at 1.8 V and 163% at 3.3 V,
+  where the schematic gave 1.3% and 0.8%. At 0.1 mA the output swung 0.47 V peak to peak with a 1.7 us
+  period, the booster's two sides xb1 and xb2 both switching; at 3.3 V the 5 and 10 mA steps swung
+  rail to rail. The small-signal loop was not the cause: loop at 0.1 mA and 100 pF gave 29.2 deg on
+  the extracted ea against 27.8 on the schematic. Removing the parasitic capacitors in groups from
+  the extracted netlist pointed first at 72 fF between xb1 and xb2, whose tracks and trunks ran side
+  by side. With them apart, 43 fF from xb1 to ibp0 (the folding sinks' gate) and 22 fF to t1 took
+  over; with each track between two VSS shields the couplings fell under 5 fF, but the shields' 150 fF
+  on each side slowed the booster and the ringing stayed. The booster is a relay with a dead zone,
+  and any delay on its outputs lets it overshoot into the other side's zone. Fix, in the circuit: the
+  booster's output mirrors into f1 and f2 halved, 40 to 20 units, and its direct GATE pull-up 4 to 2.
+  Function at tt on the extracted ea then gave 1.10 to 1.86% (signoff sim signoff/notavo.toml function
+  --corner tt). The shields stay.
+- Metal1 over a tap row's contacts only at its via end gave one M1.c1 error (contact end enclosure)
+  when the bottom row's length changed: Magic spaces the cuts by the row's length. The tap's Metal1 now
+  covers its whole contact row.
 
 ## Gain of ea
 
