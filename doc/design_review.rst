@@ -174,8 +174,8 @@ a corner is named; rows still missed stand in signoff/pending with their figures
    * - F10
      - Limit cycles at the ff corners that no row catches
      - high
-     - settled VOUT peak to peak at most 2 mV over 10 us at 0, 0.1 and 20 mA with 0 and 100 pF
-     - ripple row at every corner
+     - settled VOUT peak to peak at most 2 mV over 10 us at 0, 0.1 and 20 mA with 0 and 100 pF; with the extracted ea the booster's limit cycle came back at tt (0.47 V at 0.1 mA), and its output mirrors were halved (doc/failures.md, "Layout of ea")
+     - ripple row at every corner; function at tt on the extracted ea
      - row in place
    * - F11
      - Documents in two folders

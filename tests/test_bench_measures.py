@@ -9,16 +9,32 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "benches"
 INCLUDE = ".include src/notavo.spice"
+# Benches on one cell alone, which signoff supplies: the stand-in, with the cell and any kit device
+# that the deck names, goes in after the title line.
+CELL_BENCHES = {"ea_gain": "ea"}
 FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)$")
 
 
-def run_bench(bench, stand_in, folder):
-    """The bench deck with the stand-in in place of the regulator; its figures and its own lines."""
+def run_bench(bench, stand_in, folder, rename=None):
+    """The bench deck with the stand-in in place of the regulator or its cell; its figures and its own
+    lines. rename = (net, other) renames a net in the deck's elements, not in its measure."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
-    assert INCLUDE in deck, f"{bench}: the deck no longer includes the top level as expected"
-    deck = deck.replace(INCLUDE, f".include {CASES / stand_in}")
+    if bench in CELL_BENCHES:
+        cell = CELL_BENCHES[bench]
+        assert re.search(rf"^x\S+ .* {cell}$", deck, re.M), f"{bench}: the deck no longer instantiates {cell}"
+        title, rest = deck.split("\n", 1)
+        deck = f"{title}\n.include {CASES / stand_in}\n{rest}"
+    else:
+        assert INCLUDE in deck, f"{bench}: the deck no longer includes the top level as expected"
+        deck = deck.replace(INCLUDE, f".include {CASES / stand_in}")
+    if rename:
+        net, other = rename
+        elements, control = deck.split("\n.control", 1)
+        renamed = re.sub(rf"(?<= ){net}(?= |$)", other, elements, flags=re.M)
+        assert renamed != elements, f"{bench}: no net {net} in the deck"
+        deck = f"{renamed}\n.control{control}"
     path = folder / f"{bench}.sp"
     path.write_text(deck)
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=300)
@@ -92,7 +108,8 @@ def test_lv_stress_without_its_nodes_gives_no_figure(tmp_path):
 
 # ERROR AMPLIFIER GAIN
 # The stand-in's ea has a gain of 1000 with one pole at 100 Hz and a common-mode gain of 10, in a loop
-# that holds VSNS at 1.2 V. With the signal on VREF alone its GATE over FB - VREF reads 44 dB.
+# that holds VSNS at 1.2 V. With the signal on VREF alone its GATE over FB - VREF reads 44 dB. The
+# deck names GATE and FB itself, so a probe that finds no node is a net renamed in its elements.
 def common_mode_db(said):
     for line in said:
         match = re.match(r"ea_gain: common-mode gain at 10 Hz (\S+) dB$", line)
@@ -108,14 +125,14 @@ def test_ea_gain_of_a_known_amplifier(tmp_path):
     assert common_mode_db(said) == pytest.approx(20.0, abs=0.5)
 
 
-@pytest.mark.parametrize("stand_in, reason", [
-    ("ea_gain_inverted.spice", "sign is wrong"),
-    ("ea_gain_off.spice", "not within 1% of 1.2 V"),
-    ("ea_gain_no_gate.spice", "not found"),
-    ("ea_gain_no_fb.spice", "not found"),
+@pytest.mark.parametrize("stand_in, rename, reason", [
+    ("ea_gain_inverted.spice", None, "sign is wrong"),
+    ("ea_gain_off.spice", None, "not within 1% of 1.2 V"),
+    ("ea_gain_known.spice", ("gate", "gt"), "not found"),
+    ("ea_gain_known.spice", ("fb", "fbk"), "not found"),
 ])
-def test_ea_gain_gives_no_figure(tmp_path, stand_in, reason):
-    figures, said = run_bench("ea_gain", stand_in, tmp_path)
+def test_ea_gain_gives_no_figure(tmp_path, stand_in, rename, reason):
+    figures, said = run_bench("ea_gain", stand_in, tmp_path, rename)
     assert "ea_gain_db" not in figures
     assert "ea_ugf_hz" not in figures
     assert any(reason in line for line in said)

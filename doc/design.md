@@ -227,36 +227,52 @@ netlist (capacitance only) is what every bench of signoff/notavo.toml simulates 
 ## Gain of the error amplifier
 
 signoff/ea.toml (kind analog) holds one row on ea: its differential gain from FB - VREF to GATE at
-10 Hz, with ea driving the pass device's gate inside the whole regulator (benches/ea_gain.sp, 1 mA
-into 100 pF). A bench on ea alone found no DC operating point at any corner (GATE at a rail, the bias
-cell at its zero-current solution), so the bench closes the loop and reads ea's two inputs and its
-output wherever the loop puts them. It refuses an operating point found only by the transient
-fallback, a sense node more than 1% from 1.2 V, and a gain whose phase at 10 Hz shows GATE falling
-as FB rises. It runs two small-signal sweeps, one with the signal on VREF and one with it in the
-load current, and solves GATE = Ad (FB - VREF) + Acm (FB + VREF)/2 for both gains. With the signal
-on VREF alone the loop holds FB - VREF near zero against a whole common-mode signal, and that
-reading gave 42.0 dB at ff_cold and 32.2 dB at ff_hot (doc/failures.md, "Common mode read as gain").
+10 Hz, with ea driving the pass device's gate in a regulating loop (benches/ea_gain.sp, 1 mA into
+100 pF). The bench holds the cell ea alone, which signoff supplies extracted from its layout; the rest
+of the loop is written out in the deck: the pass device as one kit sg13_hv_pmos of cells/pass.sch's
+size (3 mm by 0.5 um, 400 fingers) without its wire loads, the output capacitor as cells/cout.sch's two
+10 pF cap_cmim, and the divider as two 77.4 kOhm resistors, cells/divider.sch's three 25.8 kOhm strips a
+half at typical sheet resistance, without its 20 pF feedforward capacitor. A bench on ea with FB fixed
+found no DC operating point at any corner (GATE at a rail, the bias cell at its zero-current
+solution), so the loop stays closed, and the bias cell's outputs are ideal sources held fixed over the
+corners at their tt values: 1.003 uA sunk from each ibn pin and 1.034 uA into each ibp pin, with SS at
+1.05 V, its clamped level. Those were read from the whole regulator's operating point at tt, 1.8 V,
+1 mA, in a scratch run; the same run gave 0.95 to 1.41 uA at ff_cold, ss_hot and ff_hot, so the row
+shows ea's own spread and not the bias cell's. pd is low and pdb at VIN.
+
+The bench refuses an operating point found only by the transient fallback, a sense node more than 1%
+from 1.2 V, and a gain whose phase at 10 Hz shows GATE falling as FB rises. It runs two small-signal
+sweeps, one with the signal on VREF and one with it in the load current, and solves
+GATE = Ad (FB - VREF) + Acm (FB + VREF)/2 for both gains. With the signal on VREF alone the loop holds
+FB - VREF near zero against a whole common-mode signal, and that reading gave 42.0 dB at ff_cold and
+32.2 dB at ff_hot on the whole regulator (doc/failures.md, "Common mode read as gain").
 
 The row's 56 dB is the loop's need at DC, taken from the loop table: from 0 to 20 mA GATE moves by
 the integral of dI/gmPT, 0.53 V at ff_cold to 0.75 V at ss_hot. Of the accuracy row's 2%, the
 grid model's offset budget takes 1.8% at three sigma. The remaining 0.2%, 2.4 mV at VOUT or 1.2 mV at
 FB, needs a gain of 0.75 V / 1.2 mV = 625.
 
-| Corner | Gain at 10 Hz | Phase at 10 Hz | Unity gain | Common-mode gain at 10 Hz |
-|---|---|---|---|---|
-| tt, 1.8 V | 66.6 dB | -79.6 deg | 21.7 kHz | -54.9 dB |
-| tt, 3.3 V | 66.7 dB | -82.0 deg | 21.7 kHz | -17.5 dB |
-| ff_cold, 3.3 V | 68.6 dB | -77.9 deg | 27.5 kHz | -15.2 dB |
-| ff_hot, 3.3 V | 68.2 dB | -76.7 deg | 26.4 kHz | -5.2 dB |
-| ss_cold, 1.5 V | no operating point without the transient fallback | | | |
-| ss_hot, 1.5 V | VSNS at 1.183 V, 1.4% low: no figure | | | |
+| Corner | VSNS | Gain at 10 Hz | Phase at 10 Hz | Unity gain | Common-mode gain at 10 Hz |
+|---|---|---|---|---|---|
+| tt, 1.8 V | 1.2001 V | 66.6 dB | -79.6 deg | 21.7 kHz | -52.6 dB |
+| tt, 3.3 V | 1.2066 V | 66.7 dB | -82.0 deg | 21.8 kHz | -17.5 dB |
+| ss_cold, 1.5 V | 1.1931 V | 61.1 dB | -36.4 deg | 19.1 kHz | -29.1 dB |
+| ss_hot, 1.5 V | 1.1896 V | 59.0 dB | -31.5 deg | 17.1 kHz | -30.4 dB |
+| ff_cold, 3.3 V | no operating point without the transient fallback | | | | |
+| ff_hot, 3.3 V | 1.2071 V | 67.7 dB | -79.5 deg | 24.7 kHz | -8.6 dB |
 
-Figures are *schematic*, from `signoff sim signoff/ea.toml ea_gain --corner CORNER` (tt at 3.3 V with
-`--at vdd=3.3`). The phase of -77 to -82 degrees puts ea's own pole near 2 Hz, so its DC gain is
-about 15 dB above the 10 Hz figure: 81.5 dB at tt in a scratch run of the bench with its sweeps
-started at 0.01 Hz. The common-mode gain rises from -55 dB at 1.8 V to -5 to -18 dB at 3.3 V, a
-rejection of 73 to 84 dB there; its cause was not looked into. The row is open at ss_cold and ss_hot
-(signoff/pending), and its layout item waits for ea's joined layout.
+Figures are on the extracted ea (Magic's capacitance-only extraction; no wiring resistance), from
+`signoff sim signoff/ea.toml ea_gain --corner CORNER`, one corner a run (tt at 3.3 V with
+`--at vdd=3.3`). At ff_cold Newton's dynamic gmin, true gmin and source stepping all fail from the
+default start, but a DC solution exists: in scratch runs the same deck converged from a nodeset of
+every node (VSNS 1.2069 V, 68.7 dB, -77.8 deg), and without one when 0.01 Ohm was put in the pass
+device's source or the load raised to 1.01 mA. The bench keeps its refusal of the transient fallback,
+so the row is open there (signoff/pending). At tt and ff_hot the figures are within 0.5 dB of the
+earlier bench's on the whole regulator with ea as a schematic (66.6 and 68.2 dB). At ss the phase of
+-31 to -36 degrees puts ea's own pole near 15 Hz instead of 2 Hz, so the 10 Hz figure is near the DC
+gain there. ss_cold and ss_hot gave no figure in that earlier bench (no operating point, and VSNS
+1.4% low); with the bias held at its tt values they measure. The common-mode gain rises to -8.6 to
+-17.5 dB at 3.3 V; its cause was not looked into.
 
 ## What is not met yet
 

@@ -218,3 +218,10 @@ is in cells/ea.sch yet; doc/design.md has their figures.
   signal in the load current moves FB against a quiet VREF, and the bench now solves the two sweeps
   for Ad and Acm. The bench's test has a stand-in with a common-mode gain of 10, on which the reading
   from VREF alone is 44 dB instead of 60 dB.
+- **No operating point at ff_cold on ea alone.** With the bench reduced to the extracted ea, a kit pass
+  device, the divider's two resistors, the output capacitor and the bias held as ideal sources at its
+  tt values, ngspice's dynamic gmin, true gmin and source stepping all fail at ff_cold, and the bench
+  gives no figure. A DC solution exists: the same deck converged from a nodeset of every node (VSNS
+  1.2069 V, 68.7 dB), and without one with 0.01 Ohm in the pass device's source or a 1.01 mA load.
+  The circuit has the solution and Newton does not reach it from its start; this is not fixed, and
+  the row is open at ff_cold.
