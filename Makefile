@@ -11,7 +11,7 @@ CONFIG := signoff/notavo.toml
 BENCHES := function iq dropout loop load_step psrr accuracy enable power_up line_step powerdown bias_start lv_stress ripple
 LOOP_GRID := --at iload=0,1e-4,1e-3,5e-3,2e-2 --at cload=0,2e-11,1e-10
 
-.PHONY: all typical netlist layout layout-picture schematics deps test signoff looptable crossings lock clean
+.PHONY: all typical netlist layout extract layout-picture schematics deps test signoff looptable crossings lock clean
 .DELETE_ON_ERROR:
 
 all: typical
@@ -20,7 +20,7 @@ all: typical
 # Every bench once at tt, the loop over its whole load grid, then the table of rows. signoff sim exits
 # non-zero when a row is missed, which the table shows; it empties its folder first, so a missing table
 # means the run itself failed.
-typical: netlist layout deps
+typical: netlist extract deps
 	signoff sim $(CONFIG) $(filter-out loop,$(BENCHES)) --corner tt --samples 0 --out build/typical || true
 	signoff sim $(CONFIG) loop --corner tt $(LOOP_GRID) --out build/typical-loop || true
 	test -s build/typical/spec/table.md && test -s build/typical-loop/spec/table.md
@@ -50,6 +50,15 @@ layout: build/layout/ea.gds
 build/layout/ea.gds: layout/ea.py
 	$(KLAYOUT_PYTHON) layout/ea.py
 
+# The netlist that signoff/notavo.toml simulates for ea: signoff's extraction (capacitance only), with
+# the fingers and capacitor units that Magic extracts one by one merged into whole devices
+# (tools/merge_fingers.py), which runs the regulator's benches in less than half the time.
+extract: build/extracted/ea_merged.spice
+
+build/extracted/ea_merged.spice: build/layout/ea.gds build/ea.spice tools/merge_fingers.py
+	signoff extract signoff/ea.toml ea
+	$(PYTHON) tools/merge_fingers.py build/extracted/ea.spice $@
+
 layout-picture: build/layout/ea.gds
 	$(KLAYOUT_PYTHON) layout/picture.py $< doc/ea_layout.png
 
@@ -71,7 +80,7 @@ test: netlist deps
 	$(PYTHON) tools/ratings.py $(NETLISTS) src/notavo.spice
 
 # SIGN-OFF
-signoff: netlist layout
+signoff: netlist extract
 	signoff run $(CONFIG)
 	signoff run signoff/ea.toml
 

@@ -334,19 +334,19 @@ C {lab_pin.sym} 2020 70 0 1 {name=lmbd2d lab=xb2}
 C {lab_pin.sym} 2020 100 0 1 {name=lmbd2b lab=VSS}
 T {as MBD1} 2040 140 0 0 0.15 0.15 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 250 0 0 {name=MBO1 l=1u w=20u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 250 0 0 {name=MBO1 l=1u w=30u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 250 0 0 {name=lmbo1g lab=xb1}
 C {lab_pin.sym} 2220 280 0 1 {name=lmbo1s lab=VSS}
 C {lab_pin.sym} 2220 220 0 1 {name=lmbo1d lab=f2}
 C {lab_pin.sym} 2220 250 0 1 {name=lmbo1b lab=VSS}
-T {20x: FB low pulls GATE down; 40x with the drawn wiring on xb1 and xb2 made a limit cycle at 0.1 mA} 2240 290 0 0 0.15 0.15 {}
+T {30x: FB low pulls GATE down, for enable; 40x with the drawn wiring on xb1 and xb2 made a limit cycle at 0.1 mA} 2240 290 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 250 0 0 {name=MBO2 l=1u w=20u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2380 250 0 0 {name=lmbo2g lab=xb2}
 C {lab_pin.sym} 2420 280 0 1 {name=lmbo2s lab=VSS}
 C {lab_pin.sym} 2420 220 0 1 {name=lmbo2d lab=f1}
 C {lab_pin.sym} 2420 250 0 1 {name=lmbo2b lab=VSS}
-T {20x: FB high lets GATE up, as MBO1} 2440 290 0 0 0.15 0.15 {}
+T {20x: FB high lets GATE up; with 30x on both sides the drawn loop rang at tt} 2440 290 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 2600 250 0 0 {name=MBO3 l=1u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2580 250 0 0 {name=lmbo3g lab=xb2}

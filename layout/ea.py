@@ -107,7 +107,7 @@ plain("MBS1", "hvn", 3, 2, 3, "xb1", "ibp0", "VSS", "VSS")
 plain("MBS2", "hvn", 3, 2, 3, "xb2", "ibp0", "VSS", "VSS")
 plain("MBD1", "hvn", 1, 1, 1, "xb1", "xb1", "VSS", "VSS")
 plain("MBD2", "hvn", 1, 1, 1, "xb2", "xb2", "VSS", "VSS")
-plain("MBO1", "hvn", 20, 1, 20, "f2", "xb1", "VSS", "VSS")
+plain("MBO1", "hvn", 30, 1, 30, "f2", "xb1", "VSS", "VSS")
 plain("MBO2", "hvn", 20, 1, 20, "f1", "xb2", "VSS", "VSS")
 plain("MBO3", "hvn", 2, 1, 2, "xp", "xb2", "VSS", "VSS")
 plain("MCR1", "hvn", 4, 1, 2, "f2", "vcn", "rr", "VSS")
@@ -152,6 +152,7 @@ def generate():
     for name, spec in DEVICES.items():
         key = (KINDS[spec["kind"]], spec["w"], spec["l"], len(spec["gates"]))
         keys.setdefault(key, []).append(name)
+    (OUT / "ea_devices.mag").unlink(missing_ok=True)  # load would add to an old drawing
     lines = ["load ea_devices -silent"]
     for index, (kind, w, l, fingers) in enumerate(keys):
         lines.append(f"box {index * 200}um 0 {index * 200}um 0")

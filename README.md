@@ -11,7 +11,7 @@ Every block is transistors and the regulator works at the typical corner. The er
 drawn in Magic by one script (`make layout`, layout/ea.py), passes the kit's DRC with zero errors and
 matches its schematic in LVS, and every bench simulates its extracted netlist (capacitance only); the
 other cells are simulated from their schematics. The error amplifier is still the first circuit's,
-with its dead-zone slew booster, now at half its output strength: the load-tracking amplifier that
+with its dead-zone slew booster, its output mirrors cut to 30 and 20 units: the load-tracking amplifier that
 the grid model and the scratch variants point to is not in the cell yet (doc/design.md, "Load
 tracking on the schematic"). The corners are not closed, and the real-number model is not written.
 signoff/pending lists all that is open.

@@ -111,7 +111,9 @@ open in signoff/pending with these figures.
 GATE can only move at the stage-1 current over Cm, 2 uA into 40 pF or 0.05 V/us, which is far too slow
 for enable, power-up and load steps. A slew booster acts only on large errors: a second, undegenerated
 lv pair (MB1 on FB, MB2 on VREF, MB3 on SS) whose side currents above 3/4 of its 2 uA tail are mirrored
-40 times into the folding nodes, and 4 x 10 times into a direct GATE pull-up (MBP2). Within about 40 mV
+into the folding nodes, 30 times on the side that pulls GATE down and 20 times on the other, and 2 x 10
+times into a direct GATE pull-up (MBP2). They were 40, 40 and 4 x 10 until the drawn wiring on the
+booster's outputs set it ringing (doc/failures.md, "Layout of ea"). Within about 40 mV
 at FB it carries nothing, so it leaves the small-signal loop and the output's accuracy alone. The pull-up
 is the class-AB half that a class-A 8 uA pull-up lacks (R4).
 

@@ -203,7 +203,22 @@ is in cells/ea.sch yet; doc/design.md has their figures.
   and any delay on its outputs lets it overshoot into the other side's zone. Fix, in the circuit: the
   booster's output mirrors into f1 and f2 halved, 40 to 20 units, and its direct GATE pull-up 4 to 2.
   Function at tt on the extracted ea then gave 1.10 to 1.86% (signoff sim signoff/notavo.toml function
-  --corner tt). The shields stay.
+  --corner tt). The shields stay. In scratch runs of the function bench at tt on the extracted netlist,
+  25 and 30 units on both sides still rang (9 to 161%).
+- With 20 units on both sides, enable at ss_cold took 21.2 us (limit 20; CI run of the joined layout),
+  as the pull-down that turns the pass device on at start-up was halved too. The two sides need not be
+  equal: 30 units on the pull-down side (MBO1, FB low) and 20 on the other give 18.6 us at ss_cold
+  (signoff sim signoff/notavo.toml enable --corner ss_cold) and function 1.19 to 1.82% at tt and 1.70%
+  at ff_hot, with no ringing.
+- Magic's `load` of a cell that is already on disk adds to it: after a size change the old generated
+  devices were still in ea_devices.mag and Magic renamed the new instance, so the script could not
+  find it. The script now deletes the old file first, as it does for ea_passives.mag.
+- Magic extracts each finger of a multi-finger transistor as its own device: ea's 56 transistors came
+  out as 226, and the CI run on that netlist took 34 minutes, against 15 on the schematic. make extract
+  merges parallel fingers and capacitor units into whole devices (tools/merge_fingers.py, tested in
+  tests/test_merge_fingers.py) and signoff/notavo.toml simulates that netlist (its `extracted` key,
+  which signoff checks against the schematic and Magic's capacitance). The function bench at tt read
+  1.4627% on the merged netlist and 1.4663% on the unmerged one, in 23 s against 53 s.
 - Metal1 over a tap row's contacts only at its via end gave one M1.c1 error (contact end enclosure)
   when the bottom row's length changed: Magic spaces the cuts by the row's length. The tap's Metal1 now
   covers its whole contact row.
