@@ -49,29 +49,38 @@ PD─┤pdctl  ├─down►│ bias: beta multiplier, │           │  GATE  
 
 ## Results
 
-Figures from `signoff run signoff/notavo.toml` on the schematic netlists, the run that CI makes; no
-layout is extracted yet, so every figure is *schematic*. After a run the whole table with every corner
-is build/signoff/notavo/spec/table.md. Rows marked open stand in signoff/pending with their figures.
+Figures from `signoff run signoff/notavo.toml` as CI ran it on the commit that merges the extracted
+fingers (.ci/run on a clean clone, 18.6 minutes). Every bench simulated the **extracted ea**
+(capacitance only, fingers merged: make extract) with the other cells from their schematics, so each
+figure below is *extracted ea*. After a run the whole table with every corner is
+build/signoff/notavo/spec/table.md. Rows marked open stand in signoff/pending with their figures.
 
-| Row | Limit | Schematic, tt | Other corners (schematic) | Status |
+| Row | Limit | tt, extracted ea | Other corners, extracted ea | Status |
 |---|---|---|---|---|
-| function_tt: settled error, 0 to 20 mA, VIN 1.5, 1.8, 3.3 V | at most 2% | 1.61% (worst at 1.5 V) | | met |
-| function, every corner | at most 2% | 1.34% | ss_cold 1.10%, ff 1.12 to 1.59%, ss_hot 2.73% | open |
-| iq: quiescent current, divider excluded | at most 120 uA | 69.1 uA | | met |
+| function_tt: settled error, 0 to 20 mA, VIN 1.5, 1.8, 3.3 V | at most 2% | 1.19 to 1.82% | | met |
+| function, every corner | at most 2% | 1.19% | ff_cold 0.60%, ff_hot 1.70%, ss_cold 3.29% (not settled 28 us after enable), ss_hot 9.62% (ringing at 0.1 mA) | open |
+| iq: quiescent current, divider excluded | at most 120 uA | 69.1 to 69.6 uA | | met |
 | dropout at 20 mA | at most 300 mV | 242 mV | ss_cold 214 mV, ff_cold 178 mV, ff_hot 316 mV, ss_hot 338 mV | open |
-| psrr at 1 kHz, 10 mA | at least 40 dB | 43 dB at 1.8 V, 46 dB at 3.3 V | 39.5 to 48 dB; no operating point at 1.8 V, cold | open |
+| psrr at 1 kHz, 10 mA | at least 40 dB | 42.9 dB at 1.8 V, 46.0 dB at 3.3 V | 39.4 to 47.8 dB; no operating point at 1.8 V at ss_cold and ff_cold | open |
 | accuracy at 10 mA | 1.176 to 1.224 V | 1.200 V | 1.181 to 1.207 V | met, every corner |
-| accuracy under mismatch, 30 seeds | 1.176 to 1.224 V | 1.12 to 1.30 V | 1.09 to 1.31 V | open |
-| enable: settled within 2% | at most 20 us | 10.7 us | 8.3 to 17.1 us | met, every corner |
-| power_up from 0 in 10 us and 1 ms | at most 2% | 0.05% and 0.001% | up to 11% at ss_cold; ff_cold runs stop | open |
-| pm, 0 to 20 mA, 0 to 100 pF | at least 45 deg | 28 to 109 deg | 26 to 108 deg where an operating point exists | open |
-| undershoot, 0.1 to 20 mA in 1 us | at most 250 mV | 1.20 V | 1.18 to 1.21 V, every corner | open |
-| overshoot rows (project) | at most 1.32 V | 1.20 to 3.26 V | up to 3.3 V | open |
-| GATE slew, down and up (project) | at least 2 V/us | 0.64 and 0.38 V/us | 0.17 to 1.39 V/us | open |
+| accuracy under mismatch, 30 seeds | 1.176 to 1.224 V | 1.09 to 1.30 V | 1.09 to 1.32 V; 17 of 150 seeds not settled or not regulating | open |
+| enable: settled within 2% | at most 20 us | 11.4 us | 8.5 to 18.6 us | met, every corner |
+| power_up from 0 in 10 us | at most 2% | 0.04% | 0.72 to 2.85%, 11.5% at ff_cold | open |
+| power_up from 0 in 1 ms | at most 2% | 0.0005% | 0.27 to 1.56% | met, every corner |
+| pm, 0 to 20 mA, 0 to 100 pF | at least 45 deg | 28.9 to 111 deg | 27.5 deg worst (ff_hot); no regulating point at ss_cold and ss_hot at 1.5 V | open |
+| gain margin | at least 0 dB | 16.6 to 58.1 dB | 14.0 dB worst (ff_cold) where measured | open where not measured |
+| undershoot, 0.1 to 20 mA in 1 us | at most 250 mV | 1198 mV | 1195 to 1205 mV | open |
+| overshoot rows (project) | at most 1.32 V | 1.80 V (release), 1.51 to 1.80 V (power-up), 3.26 V (line) | up to 3.30 V | open |
+| GATE slew, down and up (project) | at least 2 V/us | 0.33 and 0.23 V/us | 0.11 to 0.68 V/us | open |
 | thin-oxide stress with PD high (project) | at most 1.5 V | 0.60 V | 0.60 to 0.63 V | met, every corner |
-| ripple, settled, peak to peak (project) | at most 2 mV | 0.04 mV | limit cycle at ff_hot, 20 mA, 0 pF | open |
+| ripple, settled, peak to peak (project) | at most 2 mV | under 0.1 mV | 0.41 mV at ss_hot, 0.1 mA; no figure at ff_hot, 20 mA, 0 pF (limit cycle) | open |
 | soft-start level (project) | 0.9 to 1.4 V | 1.05 V | 1.00 to 1.10 V, also over 10 seeds | met, every corner |
-| power-down current (project) | at most 1 uA | 0.04 uA | 0.02 to 0.16 uA | met, every corner |
+| power-down current (project) | at most 1 uA | 0.17 uA | 0.10 to 0.32 uA | met, every corner |
+
+On ea alone (`signoff run signoff/ea.toml`, same CI run, extracted ea): ea's gain from FB to GATE at
+10 Hz, driving the pass device at 1 mA into 100 pF, is 66.6 dB at tt, 61.1 dB at ss_cold, 59.0 dB at
+ss_hot and 67.7 dB at ff_hot (at least 56 dB); at ff_cold no operating point converges without the
+transient fallback, and the row is open.
 
 ## Layout of the error amplifier
 
@@ -106,7 +115,7 @@ Tools: ngspice, xschem and the ihp-sg13g2 kit under PDK_ROOT, Magic and KLayout'
 command, which this project needs and does not contain. The last line of `signoff run` is its verdict,
 and only SIGNOFF PASS is signed off; this revision ends SIGNOFF OPEN, with what is open listed in
 signoff/pending. Python packages (pytest, numpy) are installed by the Makefile from PyPI. A whole
-sign-off run takes about 11 minutes on 8 cores.
+CI run takes about 19 minutes on 8 cores.
 
 ```
 make          # the regulator at typical: every bench at tt, the loop over its load grid, and the table

@@ -209,7 +209,9 @@ is in cells/ea.sch yet; doc/design.md has their figures.
   as the pull-down that turns the pass device on at start-up was halved too. The two sides need not be
   equal: 30 units on the pull-down side (MBO1, FB low) and 20 on the other give 18.6 us at ss_cold
   (signoff sim signoff/notavo.toml enable --corner ss_cold) and function 1.19 to 1.82% at tt and 1.70%
-  at ff_hot, with no ringing.
+  at ff_hot, with no ringing. The CI run on that circuit still found the booster ringing at ss_hot at
+  0.1 mA (1.09 to 1.32 V, function 9.62%) and the output not settled 28 us after enable at ss_cold
+  (3.29%); both stay open under the function row, for the error amplifier without a dead-zone booster.
 - Magic's `load` of a cell that is already on disk adds to it: after a size change the old generated
   devices were still in ea_devices.mag and Magic renamed the new instance, so the script could not
   find it. The script now deletes the old file first, as it does for ea_passives.mag.
