@@ -11,7 +11,7 @@ CONFIG := signoff/notavo.toml
 BENCHES := function iq dropout loop load_step psrr accuracy enable power_up line_step powerdown bias_start lv_stress ripple
 LOOP_GRID := --at iload=0,1e-4,1e-3,5e-3,2e-2 --at cload=0,2e-11,1e-10
 
-.PHONY: all typical netlist layout extract layout-picture schematics deps test signoff looptable crossings lock clean
+.PHONY: all typical netlist layout extract layout-picture schematics deps test signoff looptable crossings datasheet datasheet-plots lock clean
 .DELETE_ON_ERROR:
 
 all: typical
@@ -72,7 +72,7 @@ deps: build/.deps
 
 build/.deps:
 	mkdir -p build
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy matplotlib
 	touch $@
 
 test: netlist deps
@@ -102,6 +102,27 @@ crossings: netlist
 	signoff sim crossings/notavo_crossings.toml bias_start function powerdown --samples 0 --out build/crossings > build/crossings.log || true
 	test -s build/crossings/spec/table.md
 	cat build/crossings/spec/table.md
+
+# DATASHEET
+# datasheet-plots runs the benches of the datasheet's curves at tt, with the extracted ea and the other
+# cells from their schematics, each into build/datasheet/BENCH, and draws doc/plots/ from the waveforms
+# that the benches write with wrdata. Mismatch is left out (--samples 0), and the input is tt's 1.8 V
+# (psrr: 1.8 and 3.3 V; dropout sets its own) in place of the rows' sweeps. signoff sim exits non-zero
+# when a row is missed, as undershoot is at tt: tools/datasheet.py then fails on any run that did not
+# print its figures or write its waveforms, or whose waveforms disagree with its figures.
+# datasheet writes doc/datasheet.md from the sign-off reports in build/signoff/notavo and
+# build/signoff/ea (make signoff, or CI's), with no simulation.
+DATASHEET_RUNS := build/datasheet
+datasheet-plots: netlist extract deps
+	signoff sim $(CONFIG) load_step --corner tt --samples 0 --at vdd=1.8 --at cload=1e-10 -j 2 --out $(DATASHEET_RUNS)/load_step > $(DATASHEET_RUNS).load_step.log || true
+	signoff sim $(CONFIG) loop --corner tt --samples 0 --at vdd=1.8 --at iload=0,1e-3,2e-2 --at cload=1e-10 -j 2 --out $(DATASHEET_RUNS)/loop > $(DATASHEET_RUNS).loop.log || true
+	signoff sim $(CONFIG) psrr --corner tt --samples 0 --at vdd=1.8,3.3 --at iload=0.01 -j 2 --out $(DATASHEET_RUNS)/psrr > $(DATASHEET_RUNS).psrr.log || true
+	signoff sim $(CONFIG) dropout --corner tt --samples 0 --at iload=0,0.01,0.02 -j 2 --out $(DATASHEET_RUNS)/dropout > $(DATASHEET_RUNS).dropout.log || true
+	signoff sim $(CONFIG) enable --corner tt --samples 0 --at vdd=1.8 --at iload=0.01 --at cload=1e-10 -j 2 --out $(DATASHEET_RUNS)/enable > $(DATASHEET_RUNS).enable.log || true
+	$(PYTHON) tools/datasheet.py plots $(DATASHEET_RUNS) doc/plots
+
+datasheet:
+	$(PYTHON) tools/datasheet.py table build/signoff/notavo/report.json build/signoff/ea/report.json doc/datasheet.md
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -80,5 +80,9 @@ let fraction = (previous_output - threshold)/(previous_output - output[index])
 let crossing_input = previous_input + fraction*(input[index] - previous_input)
 let dropout_mv = (crossing_input - threshold)*1000
 echo "dropout_mv = $&dropout_mv"
+* Settled samples every 0.1 us for the datasheet (tools/datasheet.py)
+set wr_singlescale
+set wr_vecnames
+wrdata dropout_waveforms.txt v(vout) v(vin)
 .endc
 .end

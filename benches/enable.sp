@@ -20,7 +20,7 @@ xdut vin 0 vout vout vref pd notavo
 bload vout 0 i={iload}*tanh(max(v(vout), 0)/0.05)
 cdecoupling vout 0 {cload}
 
-.save v(vout) v(xdut.ss)
+.save v(vout) v(xdut.ss) v(vin) v(pd)
 
 .control
 * NO OPERATING POINT
@@ -57,5 +57,9 @@ let ss_v = soft_start
 echo "settle_us = $&settle_us"
 echo "vout_max_v = $&vout_max_v"
 echo "ss_v = $&ss_v"
+* Waveforms for the datasheet (tools/datasheet.py)
+set wr_singlescale
+set wr_vecnames
+wrdata enable_waveforms.txt v(vin) v(pd) v(vout) v(xdut.ss)
 .endc
 .end

@@ -21,7 +21,7 @@ vprofile profile 0 pwl(0 1e-4 30u 1e-4 31u 2e-2 50u 2e-2 51u 1e-4)
 bload vout 0 i=v(profile)*tanh(max(v(vout), 0)/0.05)
 cdecoupling vout 0 {cload}
 
-.save v(vout) v(xdut.gate)
+.save v(vout) v(xdut.gate) v(profile)
 
 .control
 * NO OPERATING POINT
@@ -51,6 +51,10 @@ let undershoot_mv = (settled - lowest)*1000
 let vout_max_v = highest
 echo "undershoot_mv = $&undershoot_mv"
 echo "vout_max_v = $&vout_max_v"
+* Waveforms for the datasheet (tools/datasheet.py), before linearize makes a plot of its own
+set wr_singlescale
+set wr_vecnames
+wrdata load_step_waveforms.txt v(vout) v(xdut.gate) v(profile)
 
 * GATE SLEW
 * Largest change over any 200 ns, falling in the step's window and rising in the release's. A

@@ -48,5 +48,15 @@ if ratio gt 0
 else
   echo "psrr: no ripple reaches the output, check the bench"
 end
+
+* Sweep for the datasheet (tools/datasheet.py), at the same operating point
+ac dec 20 10 100meg
+if $sim_status ne 0
+  echo "psrr: small-signal sweep failed"
+  quit
+end
+set wr_singlescale
+set wr_vecnames
+wrdata psrr_sweep.txt v(vout) v(vin)
 .endc
 .end
