@@ -7,8 +7,8 @@ Notavo dropout: input stepped down from 1.8 V at 20 mA
 * steps every 10 us down to 1.1 V.
 * Each step has a 1 us edge and a hold, so that the output is read settled. A continuous ramp
 * would add an offset of its own, since the gate has to follow the input through the compensation.
-bsupply supply 0 v=min(1, time/0.5u)*max(1.1, 1.8 - 0.01*(floor(max(0, time - 30u)/10u)
-+ + min(1, (max(0, time - 30u) - 10u*floor(max(0, time - 30u)/10u))/1u)))
+bsupply supply 0 v=min(1, time/0.5u)*max(1.1, 1.8 - 0.01*(floor(max(0, time - 60u)/10u)
++ + min(1, (max(0, time - 60u) - 10u*floor(max(0, time - 60u)/10u))/1u)))
 rsupply supply vin 1
 vreference reference 0 {vref}
 rreference reference vref 10k
@@ -32,36 +32,43 @@ cdecoupling vout 0 {cload}
 * The run starts unpowered, with every node at 0 V (uic): the input rises in 0.5 us with PD high, so
 * every node starts where power-down leaves it, with no operating point to find.
 
-tran 100n 730u 0 100n uic
+tran 100n 760u 0 100n uic
 if $sim_status ne 0
   echo "dropout: transient failed, with no operating point or with the time step too small"
   quit
 end
 let length_time = length(time)
 let time_end = time[length_time - 1]
-if time_end lt 729.9e-6
+if time_end lt 759.9e-6
   echo "dropout: transient stopped early at $&time_end s"
   quit
 end
 
 * SETTLED SAMPLES
-* Resampled every 0.1 us: sample 299 + 100*step is the end of the hold after each step.
+* Resampled every 0.1 us: sample 599 + 100*step is the end of the hold after each step.
 linearize v(vout) v(vin)
 let output = v(vout)
 let input = v(vin)
-let regulated = mean(output[260,299])
+let regulated = mean(output[560,599])
 if regulated lt 1.1 or regulated gt 1.3
   echo "dropout: output at 1.8 V is $&regulated V, out of regulation"
   quit
 end
+* The threshold is 1% below a settled level: an output still moving by more than 1 mV over the last
+* 4 us at 1.8 V is not regulating yet, and the bench gives no figure.
+let drift = abs(output[599] - output[560])
+if drift gt 1e-3
+  echo "dropout: output at 1.8 V still moving, $&drift V over the last 4 us, not settled"
+  quit
+end
 let threshold = 0.99*regulated
 
-let previous_output = output[299]
-let previous_input = input[299]
+let previous_output = output[599]
+let previous_input = input[599]
 let found = 0
 let step = 1
 while step le 70 and found eq 0
-  let index = 299 + 100*step
+  let index = 599 + 100*step
   if output[index] lt threshold
     let found = step
   else

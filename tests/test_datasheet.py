@@ -176,9 +176,9 @@ def test_dropout_of_known_settled_samples():
 
 def test_settled_samples_at_the_end_of_each_hold():
     np = pytest.importorskip("numpy")
-    time = np.arange(0, 60.05e-6, 0.1e-6)
-    # benches/dropout.sp's input: 1.8 V until 30 us, then 10 mV down in 1 us every 10 us
-    after = np.maximum(0, time - 30e-6)
+    time = np.arange(0, 90.05e-6, 0.1e-6)
+    # benches/dropout.sp's input: 1.8 V until 60 us, then 10 mV down in 1 us every 10 us
+    after = np.maximum(0, time - 60e-6)
     vin = 1.8 - 0.01 * (np.floor(after / 10e-6) + np.minimum(1, (after % 10e-6) / 1e-6))
     vout = vin - 0.5
     samples_in, samples_out = datasheet.settled_samples(time, vout, vin)

@@ -575,7 +575,7 @@ def psrr_db(vout, vin):
     return -20 * np.log10(ratio)
 
 
-def settled_samples(time, vout, vin, first=29.9e-6, hold=10e-6, count=71):
+def settled_samples(time, vout, vin, first=59.9e-6, hold=10e-6, count=71):
     """VOUT and VIN at the end of each hold of benches/dropout.sp: 1.8 V, then 10 mV steps every 10 us."""
     import numpy as np
 
@@ -716,7 +716,7 @@ def draw(runs, plots):
         figures = read_figures(folder, ["dropout_mv"])
         time, data = read_wrdata(folder / "dropout_waveforms.txt", ["v(vout)", "v(vin)"])
         vin, vout = settled_samples(time, data["v(vout)"], data["v(vin)"])
-        regulated = float(np.mean(data["v(vout)"][(time >= 25.95e-6) & (time <= 29.95e-6)]))
+        regulated = float(np.mean(data["v(vout)"][(time >= 55.95e-6) & (time <= 59.95e-6)]))
         measured = dropout_mv(vin, vout, regulated)
         if abs(measured - figures["dropout_mv"]) > 2.0:
             raise DatasheetError(f"{folder}: the settled samples give {measured:.1f} mV, the run printed "
