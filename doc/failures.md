@@ -103,6 +103,13 @@ place of the bias cell.
 - **A misspelt model escaped the rating check.** Only names with nmos or pmos were checked, so
   sg13_hv_nmso was skipped; every instance must now name a kit device or a given subcircuit.
 
+- The dropout bench read its 1% threshold from the output at 1.8 V before the output had settled:
+  at 0 mA the output still fell from 1.217 to 1.210 V, which gave a false 586 mV (found while drawing
+  the datasheet's dropout curve). The bench now holds 1.8 V for 60 us in place of 30, and gives no
+  figure if the output moves more than 1 mV over the last 4 us of the hold; at tt it then reads 194,
+  215, 222 and 246 mV at 0, 1, 10 and 20 mA (signoff sim signoff/notavo.toml dropout --corner tt
+  --samples 0 --at iload=0,1e-3,1e-2,2e-2, extracted ea).
+
 ## Second loop
 
 These were met while working towards the load-tracking error amplifier, on variants of ea in a
@@ -137,13 +144,6 @@ is in cells/ea.sch yet; doc/design.md has their figures.
 - **Ripple feedforward with a small folding current.** Cr's replica branches draw 2 uA from each folding
   node, more than the new folding current. Cut to 0.25 uA with the booster present, no operating point
   regulated at 14 of 15 loop points.
-
-- The dropout bench read its 1% threshold from the output at 1.8 V before the output had settled:
-  at 0 mA the output still fell from 1.217 to 1.210 V, which gave a false 586 mV (found while drawing
-  the datasheet's dropout curve). The bench now holds 1.8 V for 60 us in place of 30, and gives no
-  figure if the output moves more than 1 mV over the last 4 us of the hold; at tt it then reads 194,
-  215, 222 and 246 mV at 0, 1, 10 and 20 mA (signoff sim signoff/notavo.toml dropout --corner tt
-  --samples 0 --at iload=0,1e-3,1e-2,2e-2, extracted ea).
 
 ## Power-down and operating points
 
