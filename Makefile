@@ -79,6 +79,73 @@ test: netlist deps
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) tools/ratings.py $(NETLISTS) src/notavo.spice
 
+# REAL-NUMBER MODEL
+# src/notavo_model.sv against its self-checking bench tests/model/tb_notavo.sv, at each corner's parameter
+# set (tests/model/corners.mk), in Icarus and in Verilator. Each run must end "model: PASS".
+# Both tools take, as tried here (Icarus 13.0, Verilator 5.046): real ports on an internal module
+# (input real, output real), real parameters set from the top (iverilog -P tb.NAME=value, verilator
+# -GNAME=value, and a string as -P 'tb.CORNER="tt"' and -G'CORNER="tt"'), continuous assignment of
+# real variables, functions of reals, 10.0 ** x on reals, != for NaN and $isunknown. Icarus warns
+# on a real assigned in always_ff or always_comb ("cannot be synthesized"), so the model's equations
+# are continuous assignments and its states a plain always @(posedge clk); an always @* over reals
+# runs only when an input changes, so it was not used. Verilator warns on a declaration's initial
+# value beside a procedural assignment (PROCASSINIT), so the states start in an initial block.
+# Any warning line from iverilog fails the run, and verilator -Wall stops on any warning.
+# make test runs it, as a prerequisite added here.
+.PHONY: model-test
+test: model-test
+MODEL_SOURCES := tests/model/tb_notavo.sv src/notavo_model.sv
+MODEL_BUILD := build/model-test
+include tests/model/corners.mk
+# A corner's set is tt's with its own values laid over it, each name once
+model_over = $(foreach p,$(1),$(if $(filter $(firstword $(subst =, ,$(p)))=%,$(2)),,$(p))) $(2)
+model_params = $(call model_over,$(MODEL_PARAMS_tt),$(MODEL_SET_$(1)))
+MODEL_LOGS := $(foreach c,$(MODEL_CORNERS),$(MODEL_BUILD)/$(c).icarus.log $(MODEL_BUILD)/$(c).verilator.log)
+
+# The bench must fail, and say why, when the model or its input is wrong: tt with GATE's slew cut
+# tenfold leaves VOUT collapsed at the end of the step; no capacitance on VOUT makes the outputs
+# infinite; PD driven to X for 1 us after enable. Each run must stop with $$fatal (Icarus; Verilator
+# holds two states and has no X).
+MODEL_FAULTS := slew_cut no_cload pd_x
+MODEL_FAULT_slew_cut := GATE_SLEW_V_S=0.023e6
+MODEL_FAULT_slew_cut_SAYS := not recovered from the step
+MODEL_FAULT_no_cload := CLOAD_F=0
+MODEL_FAULT_no_cload_SAYS := NaN or infinite output
+MODEL_FAULT_pd_x := PD_X_AT_S=20e-6
+MODEL_FAULT_pd_x_SAYS := X or Z on PD
+MODEL_FAULT_LOGS := $(MODEL_FAULTS:%=$(MODEL_BUILD)/fault_%.icarus.log)
+
+model-test: $(MODEL_LOGS) $(MODEL_FAULT_LOGS)
+	@for log in $(MODEL_LOGS); do printf '%s: ' $$log; grep '^model: undershoot_mv' $$log; done
+
+$(MODEL_BUILD)/%.icarus.log: $(MODEL_SOURCES) tests/model/corners.mk
+	@mkdir -p $(MODEL_BUILD)
+	$(if $(filter $*,$(MODEL_CORNERS)),,$(error no parameter set for corner $* in tests/model/corners.mk))
+	iverilog -g2012 -Wall $(addprefix -P tb.,$(call model_params,$*)) -P 'tb.CORNER="$*"' \
+	  -o $(MODEL_BUILD)/$*.vvp $(MODEL_SOURCES) > $(MODEL_BUILD)/$*.iverilog.txt 2>&1 || { cat $(MODEL_BUILD)/$*.iverilog.txt; exit 1; }
+	@if [ -s $(MODEL_BUILD)/$*.iverilog.txt ]; then cat $(MODEL_BUILD)/$*.iverilog.txt; echo "iverilog: warnings at $*"; exit 1; fi
+	vvp -n $(MODEL_BUILD)/$*.vvp > $@.new 2>&1 || { cat $@.new; exit 1; }
+	grep -q '^model: PASS$$' $@.new
+	mv $@.new $@
+
+$(MODEL_BUILD)/%.verilator.log: $(MODEL_SOURCES) tests/model/corners.mk
+	@mkdir -p $(MODEL_BUILD)
+	$(if $(filter $*,$(MODEL_CORNERS)),,$(error no parameter set for corner $* in tests/model/corners.mk))
+	verilator --binary -Wall -j 2 --top-module tb $(addprefix -G,$(call model_params,$*)) -G'CORNER="$*"' \
+	  -Mdir $(MODEL_BUILD)/verilator_$* -o vtb $(MODEL_SOURCES) > $(MODEL_BUILD)/$*.verilator.txt 2>&1 || { cat $(MODEL_BUILD)/$*.verilator.txt; exit 1; }
+	$(MODEL_BUILD)/verilator_$*/vtb > $@.new 2>&1 || { cat $@.new; exit 1; }
+	grep -q '^model: PASS$$' $@.new
+	mv $@.new $@
+
+$(MODEL_BUILD)/fault_%.icarus.log: $(MODEL_SOURCES) tests/model/corners.mk
+	@mkdir -p $(MODEL_BUILD)
+	$(if $(MODEL_FAULT_$*),,$(error no fault $* in the Makefile))
+	iverilog -g2012 -Wall $(addprefix -P tb.,$(call model_over,$(call model_params,tt),$(MODEL_FAULT_$*))) -P 'tb.CORNER="tt, fault $*"' \
+	  -o $(MODEL_BUILD)/fault_$*.vvp $(MODEL_SOURCES)
+	! vvp -n $(MODEL_BUILD)/fault_$*.vvp > $@.new 2>&1
+	grep -q '^model: FAIL .*$(MODEL_FAULT_$*_SAYS)' $@.new
+	mv $@.new $@
+
 # SIGN-OFF
 signoff: netlist extract
 	signoff run $(CONFIG)

@@ -276,6 +276,82 @@ gain there. ss_cold and ss_hot gave no figure in that earlier bench (no operatin
 1.4% low); with the bias held at its tt values they measure. The common-mode gain rises to -8.6 to
 -17.5 dB at 3.3 V; its cause was not looked into.
 
+## Real-number model
+
+src/notavo_model.sv (module notavo_model) is the regulator as a few equations in real numbers, for the
+chip's mixed-signal simulation; `make model-test` runs its self-checking bench tests/model/tb_notavo.sv
+at every corner's parameter set (tests/model/corners.mk) in Icarus and in Verilator. The equations
+stand in a comment block at the top of the model and the code follows them line by line:
+
+- Regulated output: the set point is the lower of DIV_RATIO·VREF and the soft-start ramp, and settled
+  VOUT = DIV_RATIO·VREF − R_LOAD_OHM·Iload (exact at DC, checked at 10 mA to 0.1 uV in a scratch run).
+- Loop: the measured loop gain T(s) = A0 (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)) is split into the output
+  node, CLOAD_F dVOUT/dt = Ipass − Iload with the output pole's conductance go = wp2·CLOAD_F, and a
+  controller K(s) = A0·go (1 + s/wz)/(1 + s/wp1) that sets the pass current from the error. Every
+  figure is interpolated linearly in the pass current between the 0.1 mA and 20 mA sets.
+- Large signal: outside the booster's dead zone (40 mV at FB, 80 mV at VOUT) the pass current is driven
+  towards the slope that closes the error in 1.59 us (Cff's zero near 100 kHz, through which FB sees
+  VOUT's slope); in either region it changes no faster than GM_PASS·GATE_SLEW_V_S. This limit sets the
+  undershoot. VOUT stays within 0..VIN.
+- Dropout: the pass current is at most (VIN − VOUT)/RON_OHM, so VOUT follows VIN − Iload·RON_OHM.
+- Supply: VIN's change reaches the target through a one-pole high-pass at the dominant pole P1, with
+  gain 10^(−PSRR_1K_DB/20) above it. A scratch run with 10 mV at 1 kHz on 1.8 V and 10 mA, with
+  PSRR_1K_DB at 43, read 43.00 dB.
+- Current: Iin = Ipass + IQ_A enabled, IPD_A with PD high.
+- Enable: T_EN_S after PD falls the ramp starts and VOUT rises at SS_SLOPE_V_S; PD high turns every
+  branch off and the load drains CLOAD_F.
+
+Fixed step: every state moves once a rising edge of clk, by DT_S (1 ns). The controller's lag and the
+supply high-pass are backward Euler, stable at any step. The output node is forward Euler. At the
+defaults its fastest rates, (go + the controller's high-frequency transconductance)/CLOAD_F, stay
+below 1e7 /s, and the closed loop's poles below 2π × 1 MHz: every rate times DT_S is below 0.01,
+against forward Euler's bound of 2. In dropout the node's rate is 1/(RON_OHM·CLOAD_F), 1.4 ns at tt and
+0.24 ns with no load capacitance, which forward Euler would not hold at 1 ns, so that branch is
+solved backward. No delay (#) stands for a time constant. The bench's load is an ideal current source.
+A load that fades below 0.2 V, as in the transistor benches, would feed back through the bench with a
+time constant of 0.3 ns.
+
+| Parameter | tt | Source |
+|---|---|---|
+| CLOAD_F | 120 pF | the step's 100 pF and cout's 20 pF |
+| R_LOAD_OHM | 0.0093 Ohm | function, make typical: 1.200080 V at 1 mA, 1.199904 V at 20 mA |
+| RON_OHM | 12.1 Ohm | dropout row, 242 mV at 20 mA |
+| GM_PASS_LO_S, _HI_S | 2.66, 82.8 mS | doc/looptable.md, pass_op |
+| A0_LO, _HI | 103.7, 90.6 dB | loop, make typical, 100 pF, 0.1 and 20 mA: gain at 10 Hz |
+| P1, P2, Z1 at 0.1 mA | 8.9 Hz, 35.5 kHz, 891 kHz | fit to the same runs (below) |
+| P1, P2, Z1 at 20 mA | 10 Hz, 282 kHz, 126 kHz | fit to the same runs |
+| GATE_SLEW_V_S | 0.23 V/us | gate_slew rows: 0.33 down, 0.23 up, the slower |
+| IQ_A, IPD_A | 69.1 uA, 0.17 uA | iq (69.1 to 69.6 uA over the battery range) and powerdown rows |
+| PSRR_1K_DB | 42.9 dB | psrr row at 1.8 V |
+| SS_SLOPE_V_S | 0.185 V/us | SS passes 0.6 V 5.5 to 8 us after the bias starts ("Large signal") |
+| T_EN_S | 1 us | hand figure: no bench measures the delay; the model's enable then takes 12.3 us, against the enable row's 11.4 us |
+
+The poles and zero come from a least-squares fit of one zero over two poles to the loop bench's
+measured gain from 10 Hz to ten times the crossover, with A0 held at the 10 Hz gain. The fit was run
+in a scratch script that is not in the tree. The fit's margins are 23 and 102 degrees against the
+bench's 29.2 and 101.2 degrees, so the model rings somewhat more at light load than the transistors.
+Rows are those of the sign-off run that README's "Results" reports, on the extracted ea. The other
+corners take tt's set with their own dropout, pass gm, GATE slew and, at ss_hot, supply rejection.
+tests/model/corners.mk names each figure's run and every figure that is still tt's. The loop
+figures are tt's at every corner.
+
+`make model-test` at every corner (this revision, both simulators, identical figures): the step
+collapses VOUT to 0 V and the undershoot is 1199.7 mV, against 1198 mV from the transistors at tt
+(undershoot row); enable settles in 12.3 us. At ss_hot, 1.5 V and 20 mA are in dropout
+(1.162 V), and the release lifts VOUT to VIN at every corner, as overshoot_release does. Three
+planted faults must stop the bench with its reason, and they do: GATE slew cut tenfold, no capacitance on VOUT, and PD at X for 1 us. With GATE's slew
+raised at tt the model gives 1200, 160, 90 and 82 mV of undershoot at 2, 10, 50 and 200 V/us. The
+floor is the booster's dead zone, and 2 V/us, the project's slew row, is not enough on its own.
+
+Limits of use. Not modelled: noise; mismatch and offset; the bias cell's start-up from 0 V (the model
+is either powered down or biased, and VIN's own ramp is not a start-up); temperature, except through a
+corner's parameter set; the loop's poles above P2; the loss of supply rejection above the crossover
+(the model's stays at the 1 kHz figure); the divider's current and any load at VOUT but Iload; the
+booster's finite current and its ringing. The loop figures were measured at 100 pF only, and a
+different CLOAD_F keeps P2 where it was measured. Time is only good to DT_S. At tt the bench's
+undershoot agrees within 0.01% and its enable time within 0.3% at steps of 1, 2, 10 and 50 ns (scratch
+runs); coarser steps were not run.
+
 ## What is not met yet
 
 signoff/pending lists every row that misses, with its best figure. The error amplifier is still the
