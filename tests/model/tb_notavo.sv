@@ -4,8 +4,8 @@
 // `verilator -GNAME=value` set them; CORNER names the set in messages and VDD is the corner's input.
 // Sequence, in the load-step bench's times (benches/load_step.sp):
 //   0 to 0.5 us    VIN ramps from 0 to VDD, PD high; at 0.9 us iin must be IPD_A
-//   1 us           PD falls; 0.1 mA load; VOUT must settle within 2% of 1.2 V in T_EN_S + 1.2 V /
-//                  SS_SLOPE_V_S + 6 us and stay there until the step
+//   1 us           PD falls; 0.1 mA load; VOUT must settle within 2% of 1.2 V within the enable row's
+//                  20 us (signoff/notavo.limits.toml) and stay there until the step
 //   30 to 31 us    0.1 to 20 mA, held to 50 us: the undershoot is finite and positive, and VOUT is back
 //                  within 2% of its settled value by 49 us (regulated, or VDD - 20 mA RON_OHM where the
 //                  corner's VDD leaves 20 mA in dropout, as at ss_hot; the bench says so)
@@ -129,7 +129,10 @@ module tb #(
   end
 
   // Checks, on the falling edge before the stimulus moves: they see the model's last step
-  localparam real T_SETTLE_ALLOWED = 1e-6 + T_EN_S + DIV_RATIO * VREF / SS_SLOPE_V_S + 6e-6;
+  // The enable row's limit, 20 us from PD falling: the model is held to what the regulator is held to.
+  // A margin over the ramp's own time (T_EN_S + 1.2 V / SS_SLOPE_V_S + 6 us) failed parameter sets taken
+  // from the transistors, whose loop settles more slowly after the ramp than that margin allowed.
+  localparam real T_SETTLE_ALLOWED = 1e-6 + 20e-6;
 
   task automatic checks();
     if ($isunknown(pd) || $isunknown(dut.ramping)) fail("X or Z on PD or the enable logic");

@@ -198,6 +198,69 @@ with 137 mV from VIN to VOUT, metal included (pass device sweep in a scratch dec
 The quiescent current is above the 60 uA target because of the folding branches (2 x 11 uA, which
 set g_ma), the 12 uA sink at VOUT, and the booster and ripple feedforward branches.
 
+## Model bench
+
+tools/model_bench.py is the bench `model` of signoff/notavo.toml, a command run once a corner. It
+writes its own ngspice decks into the run's folder, on the same netlist as every other bench (ea
+extracted from its layout, capacitance only, the other cells from their schematics), and takes the
+real-number model's parameters from them:
+
+- Two loop-gain decks, benches/loop.sp's probe and Tian's two injections at 0.1 and 20 mA into
+  100 pF, the step's two end points. Their operating points give the pass device's gm, the load
+  regulation and VOUT/FB. Two real poles and a zero are fitted to each loop gain from 10 Hz to twice
+  its first unity-gain frequency: Levenberg-Marquardt on the logarithms of A0, p1, p2 and z, against
+  the complex logarithm of the measured gain (magnitude in nepers, unwrapped phase in radians, every
+  point of the 50-a-decade grid weighed the same), started with p1 from the phase at 10 Hz and p2 and
+  z from a grid. A0 is the fit's DC gain, and the 10 Hz gain is printed beside it. A fit that misses
+  the measured gain by more than 50% anywhere in the band fails the run.
+- Supply rejection at 1 kHz, 10 mA into 100 pF, as benches/psrr.sp.
+- The pass cell alone, gate at VSS, 1.5 V at its source and the dropout row's 300 mV across it:
+  ron_ohm is 300 mV over its current. The regulator's own dropout adds GATE's distance from VSS.
+- A transient from unpowered at no load into 100 pF. It gives the soft-start slope (25 to 75% of the
+  settled output), the ramp's start extrapolated back from PD falling, the whole input current with
+  the divider's (the model's iin), and the input current 36 us after PD rises.
+- The 0.1 to 20 mA step in 1 us into 100 pF with benches/load_step.sp's measures: the transistors'
+  undershoot and GATE's slew down and up. The slower of the two slews is the model's.
+
+Each operating-point deck refuses ngspice's transient fallback and a VSNS more than 1% from 1.2 V.
+Each transient refuses an output more than 2% from 1.2 V where it reads the settled value. Icarus
+Verilog then runs tests/model/tb_notavo.sv with these figures as -P parameters, at the corner's
+input, and undershoot_err_pct is the model's undershoot against the transistors', in percent of the
+transistors'. Nothing passes from one deck or one run to the next. `signoff sim signoff/notavo.toml
+model --corner CORNER`, one corner a run, gave the figures below. All but the last row are the
+transistors', with ea extracted as above; the last row, marked model's, is the real-number model's.
+
+| Figure | tt | ff_cold | ff_hot |
+|---|---|---|---|
+| ron_ohm | 6.38 | 5.01 | 6.08 |
+| pass gm at 0.1 and 20 mA | 2.55 and 82.6 mS | 3.23 and 98.5 mS | 2.09 and 78.6 mS |
+| A0 at 0.1 and 20 mA (fit, DC) | 125.0 and 110.5 dB | 128.1 and 130.9 dB | 116.9 and 125.3 dB |
+| p1, p2, z at 0.1 mA | 0.86 Hz, 29.5 kHz, 542 kHz | 0.88 Hz, 32.1 kHz, 657 kHz | 2.5 Hz, 24.3 kHz, 529 kHz |
+| p1, p2, z at 20 mA | 1.02 Hz, 236 kHz, 117 kHz | 0.93 Hz, 1.48 MHz, 29.8 MHz | 1.5 Hz, 1.18 MHz, 70 MHz |
+| largest fit error, 0.1 and 20 mA | 29% and 10% | 31% and 25% | 31% and 23% |
+| psrr at 1 kHz | 42.9 dB | 44.5 dB | 47.5 dB |
+| input current at no load, power-down | 77.0 uA, 0.060 uA | 74.1 uA, 0.081 uA | 105.1 uA, 0.204 uA |
+| soft-start slope, delay | 1.31 V/us, 4.75 us | 1.47 V/us, 3.79 us | 1.12 V/us, 2.39 us |
+| GATE slew down and up | 0.36 and 0.23 V/us | 0.33 and 0.24 V/us | 0.68 and 0.51 V/us |
+| transistors' undershoot | 1198 mV | 1205 mV | 1205 mV |
+| model's undershoot | 1200 mV | 1200 mV | 1200 mV |
+
+At ss_cold and ss_hot the bench stops at the 0.1 mA loop point: no operating point without the
+transient fallback at ss_cold, VSNS 1.1836 V (1.4% low) at ss_hot. The transistors' undershoot is
+the whole output, as the undershoot row says (VOUT collapses while GATE slews at 0.2 to 0.7 V/us),
+and the model's follows it within 0.4%, since its pass current is held to gm times that slew. In
+the first runs the model's own bench failed its enable check, which allowed the ramp's time plus 6 us
+(settled 0.2 to 0.7 us later, at tt, ff_cold and ff_hot), so signoff took no figure from them. The
+bench now holds the model to the enable row's 20 us, and `signoff sim signoff/notavo.toml model
+--corner C` gave undershoot_err_pct 0.14% at tt and 0.44% at ff_cold and ff_hot. The loop's poles above
+the fit band (the stage-2 pair near 10 MHz) are not in the model; the 0.1 mA fit misses by about
+30% near 1 MHz, where the measured phase turns back up after the zero.
+
+The row model_ron holds ron_ohm to the dropout row's 300 mV at 20 mA (15 Ohm) where the bench runs
+through. The planted fault tests/faults/pass_quarter.patch leaves the pass device 100 of its 400
+fingers; in a scratch copy, with a stand-in of the model whose own checks pass, ron_ohm went from
+6.38 to 24.4 Ohm at tt and from 5.01 to 18.9 Ohm at ff_cold.
+
 ## Layout of the error amplifier
 
 One script, layout/ea.py (`make layout`), draws ea from the kit's Magic generators and writes
