@@ -50,8 +50,9 @@ PD─┤pdctl  ├─down►│ bias: beta multiplier, │           │  GATE  
 
 ## Results
 
-Figures from `signoff run signoff/notavo.toml` as CI ran it on the commit that merges the extracted
-fingers (.ci/run on a clean clone, 18.6 minutes). Every bench simulated the **extracted ea**
+Figures from `signoff run signoff/notavo.toml` as CI ran it on the commit that adds the model bench
+(.ci/run on a clean clone, 16.1 minutes; the dropout figures from that run, with the bench's longer
+hold at 1.8 V; the other figures equal the previous run's). Every bench simulated the **extracted ea**
 (capacitance only, fingers merged: make extract) with the other cells from their schematics, so each
 figure below is *extracted ea*. After a run the whole table with every corner is
 build/signoff/notavo/spec/table.md. Rows marked open stand in signoff/pending with their figures.
@@ -61,7 +62,7 @@ build/signoff/notavo/spec/table.md. Rows marked open stand in signoff/pending wi
 | function_tt: settled error, 0 to 20 mA, VIN 1.5, 1.8, 3.3 V | at most 2% | 1.19 to 1.82% | | met |
 | function, every corner | at most 2% | 1.19% | ff_cold 0.60%, ff_hot 1.70%, ss_cold 3.29% (not settled 28 us after enable), ss_hot 9.62% (ringing at 0.1 mA) | open |
 | iq: quiescent current, divider excluded | at most 120 uA | 69.1 to 69.6 uA | | met |
-| dropout at 20 mA | at most 300 mV | 242 mV | ss_cold 214 mV, ff_cold 178 mV, ff_hot 316 mV, ss_hot 338 mV | open |
+| dropout at 20 mA | at most 300 mV | 246 mV | ss_cold 220 mV, ff_cold 179 mV, ff_hot 319 mV, ss_hot 348 mV | open |
 | psrr at 1 kHz, 10 mA | at least 40 dB | 42.9 dB at 1.8 V, 46.0 dB at 3.3 V | 39.4 to 47.8 dB; no operating point at 1.8 V at ss_cold and ff_cold | open |
 | accuracy at 10 mA | 1.176 to 1.224 V | 1.200 V | 1.181 to 1.207 V | met, every corner |
 | accuracy under mismatch, 30 seeds | 1.176 to 1.224 V | 1.09 to 1.30 V | 1.09 to 1.32 V; 17 of 150 seeds not settled or not regulating | open |
@@ -73,6 +74,8 @@ build/signoff/notavo/spec/table.md. Rows marked open stand in signoff/pending wi
 | undershoot, 0.1 to 20 mA in 1 us | at most 250 mV | 1198 mV | 1195 to 1205 mV | open |
 | overshoot rows (project) | at most 1.32 V | 1.80 V (release), 1.51 to 1.80 V (power-up), 3.26 V (line) | up to 3.30 V | open |
 | GATE slew, down and up (project) | at least 2 V/us | 0.33 and 0.23 V/us | 0.11 to 0.68 V/us | open |
+| model_undershoot: the model's undershoot against the transistors' | at most 15% | 0.14% (model against extracted ea) | 0.44% at ff_cold and ff_hot; no figure at ss_cold and ss_hot, whose 0.1 mA loop point does not regulate | open |
+| model_ron (project): pass device alone, gate at VSS | at most 15 Ohm | 6.38 Ohm | 5.01 at ff_cold, 6.08 at ff_hot (the corners where the model bench runs through) | met |
 | thin-oxide stress with PD high (project) | at most 1.5 V | 0.60 V | 0.60 to 0.63 V | met, every corner |
 | ripple, settled, peak to peak (project) | at most 2 mV | under 0.1 mV | 0.41 mV at ss_hot, 0.1 mA; no figure at ff_hot, 20 mA, 0 pF (limit cycle) | open |
 | soft-start level (project) | 0.9 to 1.4 V | 1.05 V | 1.00 to 1.10 V, also over 10 seeds | met, every corner |
@@ -140,7 +143,7 @@ command, which this project needs and does not contain. The last line of `signof
 and only SIGNOFF PASS is signed off; this revision ends SIGNOFF OPEN, with what is open listed in
 signoff/pending. Icarus Verilog and Verilator come with the machine too. Python packages (pytest, numpy,
 matplotlib) are installed by the Makefile from PyPI. A whole
-CI run takes about 19 minutes on 8 cores.
+CI run takes about 16 minutes on 8 cores.
 
 ```
 make          # the regulator at typical: every bench at tt, the loop over its load grid, and the table

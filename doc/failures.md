@@ -249,3 +249,16 @@ is in cells/ea.sch yet; doc/design.md has their figures.
   1.2069 V, 68.7 dB), and without one with 0.01 Ohm in the pass device's source or a 1.01 mA load.
   The circuit has the solution and Newton does not reach it from its start; this is not fixed, and
   the row is open at ff_cold.
+
+## Real-number model
+
+- The model's bench first allowed enable the ramp's own time plus 6 us. With the parameters that the
+  model bench takes from the transistors (a soft-start delay of 2.4 to 4.8 us and the slow loop after
+  the ramp) it settled 0.2 to 0.7 us later at tt, ff_cold and ff_hot, and failed, so signoff took no
+  figure from the model bench. The bench now holds the model to the enable row's 20 us.
+- With the loop's measured poles alone, the model recovered from the load step at about 0.5 mA/us,
+  some 40 us. The booster is in the model as a dead zone of 40 mV at FB outside which the pass current
+  closes the error in 1.59 us, each limited by the gate's slew through the pass gm (doc/design.md,
+  "Real-number model").
+- A load that fades below 0.2 V, as in the transistor benches, made the model's output chatter between
+  steps; the model's bench uses an ideal current source and the model's clamp at 0 V.
