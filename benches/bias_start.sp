@@ -16,18 +16,18 @@ xbias vin_cell 0 pd pdb ss ibn0 ibn1 ibp0 ibp1 bias
 
 * EA LOADS
 * Each sink pin sees a diode-connected PMOS at VIN, each source pin a diode-connected NMOS.
-xsink_load0 ibn0 ibn0 sink_top0 sink_top0 sg13_hv_pmos w=2u l=2u ng=1 m=1
+xsink_load0 ibn0 ibn0 sink_top0 sink_top0 sg13_hv_pmos w=2u l=2u ng=1
 vsink_probe0 vin sink_top0 0
-xsink_load1 ibn1 ibn1 sink_top1 sink_top1 sg13_hv_pmos w=2u l=2u ng=1 m=1
+xsink_load1 ibn1 ibn1 sink_top1 sink_top1 sg13_hv_pmos w=2u l=2u ng=1
 vsink_probe1 vin sink_top1 0
-xsource_load0 ibp0 ibp0 source_bottom0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
+xsource_load0 ibp0 ibp0 source_bottom0 0 sg13_hv_nmos w=2u l=2u ng=1
 vsource_probe0 source_bottom0 0 0
-xsource_load1 ibp1 ibp1 source_bottom1 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
+xsource_load1 ibp1 ibp1 source_bottom1 0 sg13_hv_nmos w=2u l=2u ng=1
 vsource_probe1 source_bottom1 0 0
 * ea gates on pd, pdb and SS
-xpd_load pd 0 cap_cmim w=25.8u l=25.8u m=1
-xpdb_load pdb 0 cap_cmim w=25.8u l=25.8u m=1
-xss_load ss 0 cap_cmim w=3.65u l=3.65u m=1
+xpd_load pd 0 cap_cmim w=25.8u l=25.8u
+xpdb_load pdb 0 cap_cmim w=25.8u l=25.8u
+xss_load ss 0 cap_cmim w=3.65u l=3.65u
 
 .save v(vin) v(pd_pin) v(ss) v(supply_level) i(vcell) i(vsource_probe0) i(vsource_probe1) i(vsink_probe0)
 

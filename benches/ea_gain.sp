@@ -40,11 +40,11 @@ xdut vin 0 vref fb ss gate vout pd pdb ibn0 ibn1 ibp0 ibp1 ea
 
 * PASS DEVICE, as cells/pass.sch draws it: W 3 mm in 400 fingers of 7.5 um, L 0.5 um; its wire
 * loads are left out, as they do not enter at 10 Hz.
-xmpass vout gate vin vin sg13_hv_pmos w=3000u l=0.5u ng=400 m=1
+xmpass vout gate vin vin sg13_hv_pmos w=3000u l=0.5u ng=400
 
 * OUTPUT CAPACITOR, as cells/cout.sch: two 10 pF MIM squares, 20 pF from VOUT to ground.
-xcout1 vout 0 cap_cmim w=81.65e-6 l=81.65e-6 m=1
-xcout2 vout 0 cap_cmim w=81.65e-6 l=81.65e-6 m=1
+xcout1 vout 0 cap_cmim w=81.65e-6 l=81.65e-6
+xcout2 vout 0 cap_cmim w=81.65e-6 l=81.65e-6
 
 * DIVIDER, as cells/divider.sch at typical sheet resistance: each half is three 25.8 kOhm strips,
 * 77.4 kOhm, so FB is VSNS/2 and 7.75 uA flows at 1.2 V. Only the equal halves matter at 10 Hz; its

@@ -13,15 +13,15 @@ vload vout 0 dc 1.2
 * Each kind is diode-connected on its own sink or source: input pair lv PMOS 20/1, cascode hv NMOS 8/1,
 * stage 2 and feedforward hv NMOS 4/1, sinks and tracking mirrors hv NMOS 48/4, mirrors and pull-up
 * hv PMOS 16/2 (units in um).
-xlvp dlvp dlvp vin vin sg13_lv_pmos w=20u l=1u ng=4 m=1
+xlvp dlvp dlvp vin vin sg13_lv_pmos w=20u l=1u ng=4
 ilvp dlvp 0 dc 1u
-xcasc dcasc dcasc 0 0 sg13_hv_nmos w=8u l=1u ng=4 m=1
+xcasc dcasc dcasc 0 0 sg13_hv_nmos w=8u l=1u ng=4
 icasc vin dcasc dc 1u
-xstage dstage dstage 0 0 sg13_hv_nmos w=4u l=1u ng=2 m=1
+xstage dstage dstage 0 0 sg13_hv_nmos w=4u l=1u ng=2
 istage vin dstage dc 1u
-xsink dsink dsink 0 0 sg13_hv_nmos w=48u l=4u ng=12 m=1
+xsink dsink dsink 0 0 sg13_hv_nmos w=48u l=4u ng=12
 isinkn vin dsink dc 1u
-xmirror dmirror dmirror vin vin sg13_hv_pmos w=16u l=2u ng=8 m=1
+xmirror dmirror dmirror vin vin sg13_hv_pmos w=16u l=2u ng=8
 imirror dmirror 0 dc 1u
 
 .control
