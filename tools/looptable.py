@@ -148,10 +148,14 @@ WIRE_VOUT = 40e-15
 SENSE_RATIO = 1000  # N of the sense copy; only the ratios below enter the loop
 EA_OTHER = 4e-6  # cascode bias and ripple feedforward branches
 PASS_LEAK = 1e-6  # pass device at VSG = 0, ff_hot
+# Auxiliary transconductor at VOUT: a preamplifier on FB against min(VREF, SS) drives a weak-inversion PMOS
+# from VIN into VOUT and an NMOS from VOUT to VSS. At rest each side carries aux_g x AUX_EFOLD / 2 and gives
+# aux_g / 2 from VSNS; the preamplifier sets the pole.
+AUX_EFOLD = 20e-3  # V at VSNS a factor e of current
+AUX_PREAMP = 4e-6  # preamplifier tail, as in the exponential booster of variant 8 (design notes, "Load tracking")
 # Constraints
 PM_MIN = 45.0
-SLEW_MIN = 2e6  # V/s
-SLEW_LOAD = 1e-4  # the load step's light end, where the tracking currents are least
+HANDOVER_MIN = 1e6  # gm1/Cm, /s: the main loop integrates a small error and takes the load back
 GM1_MIN = 20e-6
 EA_MAX = 50e-6
 SIGMA_MAX = 0.006
@@ -163,9 +167,10 @@ AREA_SINK = 192e-12
 AREA_MIRROR = 200e-12
 
 DESIGN_KEYS = ("tail", "fold", "fold_ratio", "stage", "stage_ratio", "ff", "ff_ratio", "cm", "cown", "cff",
-               "sink", "track_area", "fast_gm", "fast_cc", "fast_cg", "fast_rg")
+               "sink", "track_area", "fast_gm", "fast_cc", "fast_cg", "fast_rg", "aux_g", "aux_pole")
 DESIGN_DEFAULTS = {"ff_ratio": 0.0, "sink": 12e-6, "track_area": AREA_SINK,
-                   "fast_gm": 0.0, "fast_cc": 0.0, "fast_cg": 1e-12, "fast_rg": 1e6}
+                   "fast_gm": 0.0, "fast_cc": 0.0, "fast_cg": 1e-12, "fast_rg": 1e6,
+                   "aux_g": 0.0, "aux_pole": 20e6}
 
 
 def design(**values):
@@ -180,17 +185,27 @@ def design(**values):
     for key, value in full.items():
         if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
             raise TableError(f"design parameter {key} = {value} is out of range")
-    for key in ("tail", "cm", "track_area"):
+    for key in ("tail", "cm", "track_area", "aux_pole"):
         if full[key] <= 0:
             raise TableError(f"design parameter {key} must be positive")
     return full
 
 
+# Below the bench's lowest current a device is taken in weak inversion: gm and gds in proportion to the
+# current, capacitances as at the lowest point; no further down than this factor.
+WEAK_RANGE = 4.0
+PROPORTIONAL = ("gm", "gds")
+
+
 def interpolate(columns, name, current, what):
-    """A device quantity at a current, log-log between the bench's points; never extrapolated."""
+    """A device quantity at a current, log-log between the bench's points; never above the last point."""
     x = columns["current"]
-    if not x[0] <= current <= x[-1]:
-        raise TableError(f"{what} at {current:.3g} A is outside the bench's {x[0]:.3g} to {x[-1]:.3g} A")
+    if not x[0] / WEAK_RANGE <= current <= x[-1]:
+        raise TableError(f"{what} at {current:.3g} A is outside the bench's {x[0] / WEAK_RANGE:.3g} "
+                         f"to {x[-1]:.3g} A")
+    if current < x[0]:
+        lowest = abs(columns[name][0])
+        return lowest * current / x[0] if name in PROPORTIONAL else lowest
     return float(np.exp(np.interp(math.log(current), np.log(x), np.log(np.abs(columns[name])))))
 
 
@@ -244,18 +259,22 @@ def small_signal(d, dev, corner, iload, cload):
         "cff": d["cff"] * cap,
         "rhalf": R_HALF * res,
         "fast_gm": d["fast_gm"], "fast_cc": d["fast_cc"] * cap, "fast_cg": d["fast_cg"], "fast_rg": d["fast_rg"],
+        "aux_g": d["aux_g"], "aux_pole": d["aux_pole"],
     }
 
 
-# Nodes of the loop; the probe sits between FORCE (pass drain, feedforward) and SENSE (divider, fast path)
-X, N1, GATE, FORCE, SENSE, FB, FAST = range(7)
+# Nodes of the loop; the probe sits between FORCE (pass drain, feedforward, auxiliary) and SENSE (divider,
+# fast path); AUX is the auxiliary's preamplifier output, scaled to FB
+X, N1, GATE, FORCE, SENSE, FB, FAST, AUX = range(8)
+NODES = 8
 PORTS = [FORCE, SENSE]
+AUX_UNIT = 1e-6  # S: the preamplifier's scale on AUX; only its pole enters
 
 
 def admittance(e):
     """Conductance and capacitance matrices: KCL at each node, currents leaving it."""
-    g = np.zeros((7, 7))
-    c = np.zeros((7, 7))
+    g = np.zeros((NODES, NODES))
+    c = np.zeros((NODES, NODES))
 
     def branch(m, a, b, value):
         m[a, a] += value
@@ -303,6 +322,12 @@ def admittance(e):
     shunt(c, FAST, e["fast_cg"])
     shunt(g, FAST, 1 / e["fast_rg"])
     source(GATE, None, FAST, -e["fast_gm"])
+    # auxiliary: v(AUX) = v(FB) / (1 + s/wa); a rise of FB draws 2 aux_g v(AUX) out of VOUT
+    # (2 aux_g from FB is aux_g from VSNS wherever FB = VSNS/2)
+    source(None, AUX, FB, AUX_UNIT)
+    shunt(g, AUX, AUX_UNIT)
+    shunt(c, AUX, AUX_UNIT / (2 * math.pi * e["aux_pole"]))
+    source(FORCE, None, AUX, 2 * e["aux_g"])
     return g, c
 
 
@@ -312,7 +337,7 @@ def return_ratio(e, frequency):
     g, c = admittance(e)
     s = 2j * np.pi * np.asarray(frequency)[:, None, None]
     y = g[None] + s * c[None]
-    inner = [n for n in range(7) if n not in PORTS]
+    inner = [n for n in range(NODES) if n not in PORTS]
     yii = y[:, inner][:, :, inner]
     yip = y[:, inner][:, :, PORTS]
     ypi = y[:, PORTS][:, :, inner]
@@ -321,8 +346,9 @@ def return_ratio(e, frequency):
 
 
 def chapter5(e):
-    """Eqs. 5-5 to 5-9 with this loop's elements, and the high-frequency crossover estimate."""
-    rout = 1 / (e["gds"] + 1 / (2 * e["rhalf"]))
+    """Eqs. 5-5 to 5-9 with this loop's elements, and the high-frequency crossover estimate; the output
+    resistance takes the auxiliary's conductance, which holds below its pole."""
+    rout = 1 / (e["gds"] + 1 / (2 * e["rhalf"]) + e["aux_g"])
     a3 = e["gmpt"] * rout
     c2 = e["cgate"] + e["cgd"] * (1 + a3)
     return {
@@ -346,12 +372,8 @@ def point_margin(d, dev, corner, iload, cload):
 
 
 def constraints(d, dev, corner):
-    """Slew both ways, gm1, input-referred offset at the accuracy point and ea current at no load."""
+    """Hand-over rate gm1/Cm, gm1, input-referred offset at the accuracy point and ea current at no load."""
     res, cap = CORNER_PASSIVES[corner]
-    step = small_signal(d, dev, corner, SLEW_LOAD, 0.0)
-    fall = d["tail"] / (d["cm"] * cap)
-    rise = min(step["i"]["stage"] / (step["cgate"] + step["cgd"] + step["cm"]),
-               (step["i"]["fold"] + step["i"]["half"]) / step["cm"])
     accurate = currents(d, ACCURACY_LOAD, res)
     fixed_sink = d["fold"] + accurate["half"]
     track = d["fold_ratio"] * accurate["pass"]
@@ -365,13 +387,16 @@ def constraints(d, dev, corner):
                 + (gm("sink", track) / gm1) ** 2 * 2 * A_VT["hvn"] ** 2 / d["track_area"]
                 + (gm("mirror", accurate["fold"]) / gm1) ** 2 * 2 * A_VT["hvp"] ** 2 / AREA_MIRROR)
     idle = currents(d, 0.0, res)
+    aux_rest = d["aux_g"] * AUX_EFOLD / 2
     ea = (d["tail"] + 2 * idle["fold"] + idle["stage"] + idle["ff"] + d["sink"]
-          + 2 * idle["pass"] / SENSE_RATIO + EA_OTHER)
+          + 2 * idle["pass"] / SENSE_RATIO + EA_OTHER
+          + (AUX_PREAMP + 2 * aux_rest if d["aux_g"] else 0.0))
     return {
-        "fall": fall, "rise": rise, "gm1": gm1,
+        "handover": gm1 / (d["cm"] * cap), "gm1": gm1,
         "sigma": math.sqrt(variance) / VREF,
         "ea": ea,
-        "balance": VOUT / (2 * R_HALF * res) + d["sink"] - 2 * (d["ff"] + PASS_LEAK),
+        # the auxiliary's source side counts as sourced current, its sink side not
+        "balance": VOUT / (2 * R_HALF * res) + d["sink"] - 2 * (d["ff"] + PASS_LEAK + aux_rest),
     }
 
 
@@ -380,10 +405,8 @@ def violations(d, dev):
     found = []
     for corner in dev:
         k = constraints(d, dev, corner)
-        if k["fall"] < SLEW_MIN:
-            found.append(f"{corner}: GATE falls at {k['fall'] / 1e6:.2f} V/us")
-        if k["rise"] < SLEW_MIN:
-            found.append(f"{corner}: GATE rises at {k['rise'] / 1e6:.2f} V/us")
+        if k["handover"] < HANDOVER_MIN:
+            found.append(f"{corner}: gm1/Cm {k['handover']:.3g} /s")
         if k["gm1"] < GM1_MIN:
             found.append(f"{corner}: gm1 {k['gm1'] * 1e6:.1f} uS")
         if k["sigma"] > SIGMA_MAX:
@@ -411,29 +434,54 @@ def worst_margin(d, dev, floor=-math.inf, order=None):
     return worst
 
 
-# Refined around the best of a coarser grid (tail 2 to 8 uA, Cm 1 to 4 pF, ratios 0 to 1/100, Cown 20 and
-# 50 pF), whose best sat on its edges at 12 deg.
-GRID = {
-    "tail": [8e-6, 12e-6, 16e-6],
-    "cm": [2e-12, 3e-12, 4e-12, 6e-12],
-    "fold": [1e-6, 2e-6],
-    "fold_ratio": [1 / 100, 1 / 50],
-    "stage": [12e-6, 16e-6],
-    "stage_ratio": [1 / 300, 1 / 100, 1 / 50],
+# A coarse grid over the whole range, then a refined one round each of its KEEP best sets: each refined key
+# takes the set's value and the geometric midpoints to its coarse neighbours (the arithmetic ones next to zero).
+COARSE = {
+    "tail": [1e-6, 2e-6, 4e-6, 8e-6, 16e-6],
+    "cm": [4e-12, 10e-12, 20e-12, 40e-12],
+    "fold": [0.2e-6, 2e-6],
+    "fold_ratio": [1 / 1000, 1 / 300, 1 / 100],
+    "stage": [0.2e-6, 2e-6],
+    "stage_ratio": [1 / 1000, 1 / 300, 1 / 100],
     "ff": [0.0, 2e-6],
-    "ff_ratio": [0.0],
-    "cown": [50e-12, 100e-12],
-    "cff": [0.0, 5e-12, 10e-12],
-    "track_area": [1000e-12, 2000e-12],
+    "cown": [20e-12, 50e-12, 100e-12],
+    "cff": [0.0, 5e-12, 20e-12],
+    "aux_g": [0.0, 50e-6, 100e-6],
 }
+REFINED = ("tail", "cm", "fold", "fold_ratio", "stage", "stage_ratio", "ff", "cown", "cff")
+REFINE_ALSO = {"track_area": [1000e-12, 2000e-12]}
+FIXED = {"ff_ratio": 0.0, "sink": 12e-6, "track_area": 1000e-12, "aux_pole": 20e6}
+KEEP = 5  # the coarse sets that the refined grid goes round
+AUX_SWEEP = (0.0, 25e-6, 50e-6, 100e-6)
 
 
-def search(dev, grid=GRID, fixed=None):
-    """Plain grid: the set with the best worst-case margin among those that break no constraint."""
+def refine(grid, best, names=REFINED, also=REFINE_ALSO):
+    """The grid round one set: its value of every key, with midpoints to the coarse neighbours on names."""
+    fine = {}
+    for name in grid:
+        values = sorted(grid[name])
+        value = best[name]
+        if name not in names or value not in values:
+            fine[name] = [value]
+            continue
+        at = values.index(value)
+        fine[name] = [value]
+        for other in values[max(at - 1, 0):at] + values[at + 1:at + 2]:
+            middle = math.sqrt(value * other) if value > 0 and other > 0 else (value + other) / 2
+            fine[name].append(middle)
+        fine[name].sort()
+    for name, values in also.items():
+        fine[name] = list(values)
+    return fine
+
+
+def search(dev, grid=COARSE, fixed=FIXED, keep=1):
+    """Plain grid: the keep sets with the best worst-case margin among those that break no constraint,
+    best first."""
     names = list(grid)
     order = [p for p in POINTS if p[0] in dev]
-    best = (-math.inf, None, None)
-    checked = feasible = 0
+    top = []
+    checked = feasible = outside = 0
     for values in itertools.product(*(grid[name] for name in names)):
         d = design(**dict(fixed or {}, **dict(zip(names, values))))
         checked += 1
@@ -441,18 +489,32 @@ def search(dev, grid=GRID, fixed=None):
         try:
             if violations(d, dev):
                 continue
-            feasible += 1
-            pm, point = worst_margin(d, dev, floor=best[0], order=order)
+            floor = top[-1][0] if len(top) == keep else -math.inf
+            pm, point = worst_margin(d, dev, floor=floor, order=order)
         except TableError:
+            outside += 1
             continue
+        feasible += 1
         # the point that sank this set goes first for the next one
         order.remove(point)
         order.insert(0, point)
-        if pm > best[0]:
-            best = (pm, d, point)
-    if best[1] is None:
+        if len(top) < keep or pm > top[-1][0]:
+            top = sorted(top + [(pm, d, point)], key=lambda found: -found[0])[:keep]
+    if not top:
         raise TableError(f"no set of the {checked} in the grid meets the constraints")
-    return best, checked, feasible
+    return top, checked, feasible, outside
+
+
+def search_refined(dev, grid=COARSE, fixed=FIXED, keep=KEEP):
+    """The coarse search, then a refined one round each of its keep best sets; the best of all."""
+    coarse = search(dev, grid, fixed, keep)
+    best = coarse[0][0]
+    counts = [0, 0, 0]
+    for _, d, _ in coarse[0]:
+        fine = search(dev, refine(grid, d), fixed)
+        best = max(best, fine[0][0], key=lambda found: found[0])
+        counts = [a + b for a, b in zip(counts, fine[1:])]
+    return best, coarse[1:], tuple(counts)
 
 
 def grid_row(d, dev, corner, iload, cload):
@@ -476,16 +538,50 @@ GRID_HEADER = ["corner", "load (mA)", "C load (pF)", "gmPT (mS)", "A3", "C2 (pF)
 
 def describe(d):
     def tracked(fixed, ratio):
-        return f"{d[fixed] * 1e6:g} uA" + (f" + I_pass/{1 / d[ratio]:.0f}" if d[ratio] else "")
+        return f"{d[fixed] * 1e6:.3g} uA" + (f" + I_pass/{1 / d[ratio]:.0f}" if d[ratio] else "")
 
-    text = (f"tail {d['tail'] * 1e6:g} uA, Cm {d['cm'] * 1e12:g} pF, folding branches {tracked('fold', 'fold_ratio')}"
-            f" each, stage 2 {tracked('stage', 'stage_ratio')}, feedforward {tracked('ff', 'ff_ratio')}, "
-            f"Cown {d['cown'] * 1e12:g} pF, Cff {d['cff'] * 1e12:g} pF, minimum-load sink {d['sink'] * 1e6:g} uA, "
-            f"tracking devices {d['track_area'] * 1e12:g} um2 a branch")
+    text = (f"tail {d['tail'] * 1e6:.3g} uA, Cm {d['cm'] * 1e12:.3g} pF, folding branches "
+            f"{tracked('fold', 'fold_ratio')} each, stage 2 {tracked('stage', 'stage_ratio')}, feedforward "
+            f"{tracked('ff', 'ff_ratio')}, Cown {d['cown'] * 1e12:.3g} pF, Cff {d['cff'] * 1e12:.3g} pF, "
+            f"minimum-load sink {d['sink'] * 1e6:.3g} uA, tracking devices {d['track_area'] * 1e12:.4g} um2 a branch")
     if d["fast_gm"]:
         text += (f", fast path {d['fast_gm'] * 1e6:g} uS from {d['fast_cc'] * 1e12:g} pF onto "
                  f"{d['fast_cg'] * 1e12:g} pF and {d['fast_rg'] / 1e3:g} kOhm")
+    if d["aux_g"]:
+        text += (f", auxiliary {d['aux_g'] * 1e6:.3g} uS from VSNS at rest ({d['aux_g'] * AUX_EFOLD / 2 * 1e6:.3g} uA "
+                 f"a side), preamplifier pole {d['aux_pole'] / 1e6:.3g} MHz")
+    else:
+        text += ", no auxiliary"
     return text
+
+
+def where(point):
+    return f"{point[0]}, {point[1] * 1e3:g} mA, {point[2] * 1e12:g} pF"
+
+
+def corner_lines(d, dev):
+    lines = []
+    for corner in dev:
+        k = constraints(d, dev, corner)
+        pm, point = worst_margin(d, {corner: dev[corner]})
+        lines.append(f"- {corner}: worst pm {pm:.1f} deg at {point[1] * 1e3:g} mA, {point[2] * 1e12:g} pF; "
+                     f"gm1 {k['gm1'] * 1e6:.1f} uS, gm1/Cm {k['handover']:.3g} /s; offset sigma "
+                     f"{k['sigma'] * 100:.2f} % of VOUT; ea {k['ea'] * 1e6:.1f} uA at no load")
+    return lines
+
+
+def aux_sweep(d, dev):
+    """The set's worst margin by corner with the auxiliary's conductance changed."""
+    corners = list(dev)
+    header = ["aux g (uS)"] + corners + ["worst at", "constraints"]
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    for g in AUX_SWEEP:
+        changed = dict(d, aux_g=g)
+        cells = [f"{worst_margin(changed, {corner: dev[corner]})[0]:.1f}" for corner in corners]
+        broken = violations(changed, dev)
+        lines.append("| " + " | ".join([f"{g * 1e6:g}"] + cells + [where(worst_margin(changed, dev)[1]),
+                                        "; ".join(broken) if broken else "met"]) + " |")
+    return lines
 
 
 def read_devices(arguments):
@@ -511,6 +607,14 @@ def grid_table(d, dev):
     return lines
 
 
+def searched(what, found):
+    (pm, _, point), (checked, feasible, outside), (refined, refined_feasible, refined_outside) = found
+    return (f"{what}: coarse grid {checked} sets, {feasible} within the constraints ({outside} not evaluated: "
+            f"outside the bench's currents or no crossing); refined grids round its {KEEP} best, {refined} sets, "
+            f"{refined_feasible} within them ({refined_outside} not evaluated); best worst-case margin {pm:.1f} deg "
+            f"at {where(point)}.")
+
+
 def grid_main(arguments):
     """--grid CORNER=LOG ... [--set name=value,...]: search the grid, or evaluate one set."""
     chosen = None
@@ -525,28 +629,29 @@ def grid_main(arguments):
     dev = read_devices(arguments)
     lines = []
     if chosen is None:
-        (pm, d, point), checked, feasible = search(dev)
-        lines.append(f"Grid search: {checked} sets, {feasible} within the constraints; "
-                     f"best worst-case margin {pm:.1f} deg at {point[0]}, {point[1] * 1e3:g} mA, "
-                     f"{point[2] * 1e12:g} pF.")
+        found = search_refined(dev)
+        d = found[0][1]
+        lines.append(searched("Grid search", found))
     else:
         d = design(**chosen)
         pm, point = worst_margin(d, dev)
-        lines.append(f"Given set: worst-case margin {pm:.1f} deg at {point[0]}, {point[1] * 1e3:g} mA, "
-                     f"{point[2] * 1e12:g} pF.")
+        lines.append(f"Given set: worst-case margin {pm:.1f} deg at {where(point)}.")
     lines += ["", f"Set: {describe(d)}.", ""]
-    for corner in dev:
-        k = constraints(d, dev, corner)
-        worst = min(point_margin(d, dev, corner, i, c)[0] for i in LOADS for c in CLOADS)
-        lines.append(f"- {corner}: worst pm {worst:.1f} deg; GATE fall {k['fall'] / 1e6:.2f} V/us, rise "
-                     f"{k['rise'] / 1e6:.2f} V/us; gm1 {k['gm1'] * 1e6:.1f} uS; offset sigma "
-                     f"{k['sigma'] * 100:.2f} % of VOUT; ea {k['ea'] * 1e6:.1f} uA at no load")
+    lines += corner_lines(d, dev)
     broken = violations(d, dev)
     if broken:
         lines.append("- constraints broken: " + "; ".join(broken))
-    lines.append("")
+    lines += ["", "The set with the auxiliary's conductance changed, worst pm (deg) by corner:", ""]
+    lines += aux_sweep(d, dev)
+    if chosen is None:
+        plain = search_refined(dev, dict(COARSE, aux_g=[0.0]))
+        lines += ["", searched("The same search without the auxiliary", plain), "",
+                  f"Its set: {describe(plain[0][1])}.", ""]
+        lines += corner_lines(plain[0][1], dev)
+    lines += ["", "Every point of the set at the top:", ""]
     lines += grid_table(d, dev)
     print("\n".join(lines))
+
 
 def main(argv):
     if len(argv) > 1 and argv[1] == "--grid":
