@@ -11,7 +11,7 @@ CONFIG := signoff/notavo.toml
 BENCHES := function iq dropout loop load_step psrr accuracy enable power_up line_step powerdown bias_start lv_stress ripple
 LOOP_GRID := --at iload=0,1e-4,1e-3,5e-3,2e-2 --at cload=0,2e-11,1e-10
 
-.PHONY: all typical netlist layout extract layout-picture schematics deps test signoff looptable crossings datasheet datasheet-plots lock clean
+.PHONY: all typical netlist layout extract layout-picture schematics deps test signoff looptable steptable crossings datasheet datasheet-plots lock clean
 .DELETE_ON_ERROR:
 
 all: typical
@@ -162,6 +162,17 @@ looptable: netlist deps
 	  $(PYTHON) tools/looptable.py --grid tt=$(PASS_OP)/tt/run.log ss_cold=$(PASS_OP)/ss_cold/run.log \
 	    ss_hot=build/pass_op_ss_hot/spec/pass_op/ss_hot_vdd_1.8/run.log ff_cold=$(PASS_OP)/ff_cold/run.log; } > doc/looptable.md.new
 	mv doc/looptable.md.new doc/looptable.md
+
+# STEP TABLE
+# The large-signal table of the load step: step_paths at tt with every cell from its schematic, at
+# 0.1 and 20 mA (the closed-loop step at 0.1 mA), then tools/steptable.py on the two printouts. It
+# fails, and writes nothing, when either run did not print all its figures.
+STEP_PATHS := build/step_paths/spec/step_paths
+steptable: netlist deps
+	signoff sim $(CONFIG) step_paths --corner tt --schematic --at iload=1e-4,2e-2 --out build/step_paths -j 2 > build/step_paths.log || true
+	$(PYTHON) tools/steptable.py --source "signoff sim, corner tt (1.8 V, 27 C), every cell from its schematic" \
+	  $(STEP_PATHS)/tt_iload_0.0001/run.log $(STEP_PATHS)/tt_iload_0.02/run.log > doc/steptable.md.new
+	mv doc/steptable.md.new doc/steptable.md
 
 # CROSSINGS
 # Each block's shortest bench once at the crossings of the specification's ranges, outside CI.
