@@ -4,7 +4,8 @@ Design review
 Three rounds of cases were found by reading. The first (R1 to R11) worked cases through the plan's
 loop, start-up, headroom and budgets before any circuit existed; the second (S1 to S5) read the plan
 and the specification again; the third (F1 to F11) read the first whole regulator's netlists, benches,
-sign-off logs and one load-step waveform. Each case below held for the plan. Status is that of the schematic at typical unless
+sign-off logs and one load-step waveform; the fourth (G1 to G4) read the drawn, extracted ea with its
+load-step waveforms. Each case below held for the plan. Status is that of the schematic at typical unless
 a corner is named; rows still missed stand in signoff/pending with their figures.
 
 .. list-table::
@@ -183,3 +184,27 @@ a corner is named; rows still missed stand in signoff/pending with their figures
      - one folder, doc/
      - the tree
      - fixed
+   * - G1
+     - Load step at tt, 100 pF, extracted ea: VOUT 0.99 V at 50 ns and 2 mV at 200 ns into the ramp; GATE has moved 5 mV at 200 ns
+     - high
+     - Cm into f1 holds GATE, which moves only at the current that reaches the folding nodes; a path that answers the error within 50 ns, sized in a large-signal table beside the loop's
+     - make steptable (doc/steptable.md); load_step at every corner; gate_slew rows
+     - open: the table shows no path answering within the window on the landed ea; four scratch versions of the second ea in doc/design.md (best 275.6 mV and 1.326 V, with a 25 MHz ring)
+   * - G2
+     - The ideal fast paths of the scratch bench: dV/dt into the folding nodes limit-cycles at 20 mA; a feedforward driven from N1 does nothing; an auxiliary at VOUT driven by VSNS works at 36 mV an e-fold and loses the hand-over when steeper
+     - high
+     - the fast path senses the error itself, with its own preamplifier, and the main loop takes the load back at gm1/Cm of about 1e6 /s; each path's stability shown by its own run
+     - grid model with the path's rest conductance and the hand-over constraint (make looptable: 59.1 deg worst case, model); step_paths hand-over figure
+     - open: on transistors the exponential path rings at 20 to 25 MHz; its gain must be capped where its current is large (doc/failures.md, "Second error amplifier")
+   * - G3
+     - VOUT reaches 3.30 V on the 10 us power-up at ff_cold, 3.27 V out of dropout, 1.80 V on release
+     - high
+     - GATE held to VIN until bias and soft start are up; a class-AB GATE pull-up that tracks VIN
+     - overshoot rows at every corner
+     - open: a hold released at an hv threshold brought the power-up peak to 1.67 V at ff_cold but delayed enable at ss_cold to 26.5 us, and was not taken in
+   * - G4
+     - Dropout 348 mV at ss_hot and 319 mV at ff_hot, 20 mA
+     - high
+     - stage 2's pull-down sized for GATE's floor at 1.48 V hot, or W from the budget
+     - dropout row
+     - open: the first ea's stage 2 is unchanged

@@ -12,8 +12,9 @@ drawn in Magic by one script (`make layout`, layout/ea.py), passes the kit's DRC
 matches its schematic in LVS, and every bench simulates its extracted netlist (capacitance only); the
 other cells are simulated from their schematics. The error amplifier is still the first circuit's,
 with its dead-zone slew booster, its output mirrors cut to 30 and 20 units: the load-tracking amplifier that
-the grid model and the scratch variants point to is not in the cell yet (doc/design.md, "Load
-tracking on the schematic"). A real-number SystemVerilog model (src/notavo_model.sv) stands for the
+the grid model and the scratch variants point to is not in the cell yet. Its scratch versions, the
+grid model's set and the large-signal table of the load step are in doc/design.md ("The second error
+amplifier on the schematic"). A real-number SystemVerilog model (src/notavo_model.sv) stands for the
 regulator in the chip's top-level simulations, and doc/datasheet.md is the datasheet. The corners are
 not closed: signoff/pending lists all that is open.
 
@@ -151,7 +152,9 @@ make test     # tests of the project's own measurement code and the device-ratin
 ```
 
 `make signoff` runs the whole sign-off at every corner, `make looptable` regenerates doc/looptable.md
-from the pass device's operating points (its grid search takes about 20 s), and `make crossings` runs
+from the pass device's operating points (its grid search takes about 1.5 minutes), `make steptable`
+regenerates doc/steptable.md, the large-signal table of the load step (bench step_paths at tt, about
+15 s), and `make crossings` runs
 each block's shortest bench at the crossings of the specification's ranges, outside CI
 (configuration crossings/notavo_crossings.toml; results in doc/design.md). `make layout` draws the
 error amplifier into build/layout/ea.gds, which CI builds before it signs off, and `make layout-picture`
@@ -166,5 +169,5 @@ renders doc/ea_layout.png from it.
 | benches/ | one ngspice deck per bench |
 | signoff/ | the configurations (notavo.toml, the regulator; ea.toml, the error amplifier alone with its layout), the locked limits and the pending list |
 | crossings/ | the configuration of the crossings run, outside CI |
-| tools/ | the loop-gain measurement, the grid model and loop table, the device-rating check, the schematic writer, the finger merge of the extracted netlist, the model bench, the datasheet generator |
+| tools/ | the loop-gain measurement, the grid model and loop table, the large-signal step table, the device-rating check, the schematic writer, the finger merge of the extracted netlist, the model bench, the datasheet generator |
 | tests/ | their tests, the bench measures' tests on stand-ins, the model's bench (tests/model), cases and the planted faults (start-up, layout, pass device) |

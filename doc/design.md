@@ -41,21 +41,38 @@ Cgs and Cgd from the kit at every load and corner (bench pass_op), and reads the
 loop bench's probe does. The stage currents are a fixed part plus a ratio of the pass current, the
 load-tracking bias, and gm comes from the same bench's sweeps of each device kind.
 
-The model searched 6,912 sets of tail current, Cm, tracking ratios for the folding branches and
-stage 2, feedforward, own output capacitance and Cff. It held each set to GATE slew of at least
-2 V/us both ways, the offset budget (sigma of VOUT at most 0.6% at 10 mA, gm1 at least 20 uS) and
-ea at most 50 uA at no load. No set reaches 45 degrees at every point. The best worst case is
-19.5 degrees at ff_cold, 20 mA, 100 pF (26 at tt). The binding constraint is the slew:
+The first search (6,912 sets) held each set to GATE slew of at least 2 V/us from the tail alone,
+tail/Cm. The 20/1 lv pair runs in weak inversion (gm/Id near 26 /V), so that slew forces gm1/Cm to
+2.6e7 /s or more, the NAFFC zero gma/Cm then sits at 1 to 33 MHz, above the crossover, and no set
+reached 45 degrees (best worst case 19.5 degrees at ff_cold, 20 mA, 100 pF).
 
-- GATE's fall needs tail/Cm >= 2 V/us. The 20/1 lv pair runs in weak inversion (gm/Id near 26 /V),
-  so gm1/Cm cannot fall below about 2.6e7 /s.
-- With gm1/Cm that high the NAFFC zero gma/Cm sits at 1 to 33 MHz, at or above the crossover at every
-  point, and the loop crosses over before the zero adds any phase.
-- A larger Cm with a larger tail keeps the slew but raises gm1 with it. The margin fell to -70 degrees.
+The second error amplifier takes the load step with a path of its own (below, "The second error
+amplifier on the schematic"), so the search now asks the main loop only to take the load back from that
+path: gm1/Cm of at least 1e6 /s at every corner, with the offset budget (sigma of VOUT at most 0.6% at
+10 mA, gm1 at least 20 uS), ea at most 50 uA at no load and the no-load balance as before. The model
+also carries the fast path's rest conductance, a transconductance from FB into VOUT with one pole at
+20 MHz, since its rest current is not zero. A coarse grid of 38,880 sets and refined grids round its
+five best sets (12,672 more) take about 1.5 minutes (`make looptable`, model figures, doc/looptable.md):
 
-The ways out that the grid does not cover are an input stage whose slew current is not tied to its
-gm (a class-AB or adaptively biased pair), or a fast path that carries the slew so that Cm can grow
-with a small tail. These are the next circuit's.
+| Corner | Worst pm | gm1 | gm1/Cm | Offset sigma | ea at no load |
+|---|---|---|---|---|---|
+| tt | 63.9 deg at 0 mA, 100 pF | 60.8 uS | 1.52e6 /s | 0.26% | 33.1 uA |
+| ss_cold | 62.9 deg at 0 mA, 100 pF | 73.9 uS | 1.68e6 /s | 0.24% | 33.1 uA |
+| ss_hot | 68.0 deg at 0 mA, 100 pF | 49.9 uS | 1.13e6 /s | 0.26% | 33.1 uA |
+| ff_cold | 59.1 deg at 20 mA, 100 pF | 74.1 uS | 2.06e6 /s | 0.25% | 33.2 uA |
+
+The set is a 5.66 uA tail, Cm 40 pF, folding branches of 2 uA plus I_pass/548 each, stage 2 at
+0.2 uA plus I_pass/100, 1 uA of feedforward, 100 pF of own output capacitance, no Cff, the 12 uA sink,
+tracking devices of 1000 um2 a branch and 100 uS of fast-path conductance at rest (1 uA a side). At tt
+and ss the binding point is no load with 100 pF, where the crossover (0.25 to 0.42 MHz) sits only about
+twice above the zero gma/Cm (91 to 177 kHz). At ff_cold it is 20 mA with 100 pF (A3 179, C2 99 pF).
+Without the fast path's conductance the same search reaches 56.4 degrees, so 45 degrees does not need
+it; at 0, 25, 50 and 100 uS the chosen set gives 50.2, 53.0, 55.7 and 59.1 degrees. Cm, the own
+capacitance, the fixed parts, stage 2's ratio, Cff and the conductance all end at an edge of the search,
+so the optimum lies beyond it, and the set costs about 140 pF of cap_cmim. The model does not hold the
+large signal: stage 2 rests at 0.4 uA at no load, and the device figures below the pass_op bench's
+0.5 uA are extrapolated with gm and gds proportional to the current. The transistors have not
+confirmed this set (below).
 
 ### Load tracking on the schematic
 
@@ -105,6 +122,64 @@ main path (beta gm1 near 2.5 uS). A linear preamplifier ahead of it, with a gain
 e-folds to the preamplifier's output and leaves the small-signal gain at nA bias small. That is the
 structure we take forward. The undershoot and the light-load margins stay
 open in signoff/pending with these figures.
+
+## The second error amplifier on the schematic
+
+The step's budget is set by the charge that VOUT loses before anything answers: 20 mA/us into 120 pF
+takes VOUT 250 mV down in 55 ns with no added current, and 20 pF in 22 ns. `make steptable`
+(benches/step_paths.sp, tools/steptable.py, doc/steptable.md) measures each path against that budget
+on the regulator at its operating point. VOUT is held by 10 uF, an error e is stepped onto VSNS, and
+the bench prints the current that ea's VOUT pin and the pass device add at 50 ns, 100 ns and 1 us, for
+e up to 300 mV at 0.1 and 20 mA. The tool integrates those currents over the specification's ramp and
+reads the hand-over of a closed-loop step: the time after which ea's VOUT pin carries less than 10% of
+the step. On the landed ea (tt, schematic) nothing answers within the window. At 250 mV of error
+ea's pin adds 8 uA by 100 ns and the pass device 0.15 mA at 0.1 mA (3 mA at 20 mA), so the modelled
+dip passes 250 mV at 55 ns (120 pF) and 22 ns (20 pF), as with no path at all.
+
+We built four versions of the second ea in a scratch copy of the tree, each a SPICE netlist in place of
+build/ea.spice, and ran the project's benches on them at tt on the schematic (`signoff sim
+signoff/notavo.toml BENCH --corner tt --schematic`). None of them is in cells/ea.sch, because none
+holds the loop's operating point and the step together yet. Each is recorded with the figure it gave.
+
+| Attempt | What was tried | Figures (tt, schematic, 100 pF unless named) |
+|---|---|---|
+| 1 | Fast path at VOUT: a 4 uA lv PMOS preamplifier on FB against VREF and SS, 180 kOhm rppd loads to a diode-referenced node, 3.75 uA sinks that set the rest point, lv NMOS exponential devices (3/0.3 um), a x200 mirror into a 600 um hv PMOS from VIN into VOUT and a x100 mirror into an NMOS sink; undegenerated 4 uA input pair, Cm 20 pF | load_step: undershoot 1186 mV, release 1.71 V: the 600 um source gives about 10 mA at a 1.35 V gate drive and GATE falls at 0.22 V/us, so VOUT still collapses at 20 mA |
+| 2 | Attempt 1 with a 1500 um source and a 600 um sink, and the fast path's exponential currents also added to stage 1's tail and, through a mirror, to both folding sinks (an adaptively biased input stage, no dead zone) | undershoot 731 mV, then 275.6 mV once the sink copy was added (without it the boosted tail overflowed f1 and Cm lifted GATE by 0.47 V); release 1.326 V; GATE slew 2.58 V/us down, 0.50 up; VOUT rings at 25 MHz for about 1.5 us |
+| 3 | Attempt 2 without the devices at VOUT: only the adaptive tail and sinks | VOUT held within 150 mV for the first 300 ns, then a 20 MHz ring while the boost lasts: 274 mV and 1.40 V; with the rest point moved by 0.25 to 0.75 uA of sink, 205 to 313 mV at 100 pF and 568 to 1185 mV at 0 pF |
+| 4 | The small-signal loop of attempts 2 and 3 (loop, 15 points). Every attempt carries load tracking: a 3 um sense copy of the pass device mirrored x2 into both folding sinks, beside the undegenerated pair | attempt 2: 44.7 and 57.5 deg at 0 and 0.1 mA with no load capacitance, 31.8 and 35.1 deg with 100 pF, -7.7 and 45.7 deg at 1 mA, no DC operating point at 5 and 20 mA; attempt 3: 27.1 to 57.5 deg at 0 and 0.1 mA, no DC operating point from 1 mA up. The same mirror added to the landed ea also loses the operating point at 5 mA; it converges with the tracking current capped at 0.5 uA and not at 2 uA |
+| 5 | Attempt 2 with cout raised from 20 to 100 pF, and attempt 2 with the preamplifier degenerated two and four times more (one e-fold per about 28 and 38 mV at VOUT) | 286 mV at 100 pF and 405 mV at 0 pF with 100 pF of own capacitance, still ringing at about 20 MHz; 446 and 602 mV with the gentler preamplifier, and 1.35 to 1.69 V on release |
+
+The step table of attempt 2 (step_paths on the scratch copy, tt, schematic) shows the path doing what
+the budget asks: at 150 mV of error it adds 14.4 mA by 100 ns at 0.1 mA, the modelled dip over the
+first 100 ns is 187 mV at 120 pF (138 mV with the 20 mA point's currents), and the closed-loop step
+hands the load back to the pass device in 1.6 us with 382 mV of undershoot. The loss is in the ringing.
+
+The ringing follows from the path's own loop, and it behaves as a relay: with 200 pF on VOUT
+(attempt 5) it kept its 20 MHz, which the path's delay sets, and only its amplitude fell. An output whose current grows one e-fold per 20 mV of
+VOUT has a transconductance of I/20 mV at VOUT, 0.25 S at 5 mA, and with 120 pF its loop crosses over
+near 330 MHz. The preamplifier's pole (about 7 ns, 180 kOhm on 40 fF) and the mirror's pole (the
+source device's gate, several pF, charged by tens of uA) sit at 5 to 20 MHz. Such a loop is damped only
+while g/C stays below about half the inverse of its delay: with 20 ns of delay that caps the path at
+3 mS with 120 pF and 0.5 mS with the own 20 pF, or 0.75 mA within the 250 mV window. An exponential
+path is therefore too strong once it is on, and a linear one too weak. The adaptive tail moves the same
+problem into the main loop. Its boost raises gm1 while the pair is still within its linear range
+(about 140 mV at VOUT), and the boosted crossover outruns the non-dominant poles.
+
+What this leaves for the next version:
+
+- the fast path's gain capped where its current is large, so that its loop stays damped with the
+  delay it has (source degeneration of the output device, or a preamplifier that saturates), and its
+  delay cut by a smaller output device driven from a low-impedance node;
+- the own output capacitance raised towards the grid set's 100 pF, which lowers every g/C above;
+- the adaptive tail made to decay with the error before the pair enters its linear range;
+- load tracking that keeps the DC operating point (the grid set's tracking, 2 uA plus I_pass/548,
+  needs about 37 uA a branch at 20 mA).
+
+A start-up hold was also tried on the landed ea: a PMOS from VIN to GATE and an NMOS from N1 to VSS,
+on until SS passes an hv NMOS threshold, with bias-fed inverters and no static current in power-down.
+It brought the 10 us power-up's peak from 3.30 to 1.67 V at ff_cold and from 1.51 to 1.80 V down to
+1.39 to 1.48 V at tt, but the hold lets go only at SS near 0.8 V when cold, and enable at ss_cold went
+from 18.65 to 26.5 us (enable, schematic). It was not taken in.
 
 ## Large signal
 

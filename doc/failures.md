@@ -262,3 +262,31 @@ is in cells/ea.sch yet; doc/design.md has their figures.
   "Real-number model").
 - A load that fades below 0.2 V, as in the transistor benches, made the model's output chatter between
   steps; the model's bench uses an ideal current source and the model's clamp at 0 V.
+
+## Second error amplifier
+
+Met on the scratch versions of the second ea (doc/design.md, "The second error amplifier on the
+schematic"), at tt on the schematic. None of these versions is in cells/ea.sch.
+
+- **The fast path carried the load at rest.** In the first cut the preamplifier's outputs rested
+  130 mV below the reference diode, so the source side ran at about 90 uA and the sink side at 45 uA,
+  GATE sat at VIN and the fast path regulated instead of the pass device. The rest point is set by
+  the sinks on the preamplifier's outputs; raising them from 2.75 to 3.75 uA put the outputs 0.27 V
+  below the reference and both sides at rest below 1 uA.
+- **An adaptive tail without adaptive sinks lifts GATE.** The boost added to stage 1's tail reached
+  f1 before the same boost reached the folding sinks through the long tracking mirror. f1 then had
+  nowhere to send it, rose from 0.35 to 0.83 V, and through Cm lifted GATE by 0.47 V, the wrong way.
+  The boost has to enter the tail and both sinks together, through mirrors of equal speed.
+- **An exponential fast path at VOUT rings.** Its transconductance grows with its current (I over
+  20 mV), and at milliamps its loop crosses over far above its preamplifier's and mirror's poles: VOUT
+  rang at 20 to 25 MHz for 1 to 1.5 us after the step, between 0.85 and 1.3 V. Open: the path's gain
+  has to be capped where its current is large, or its delay cut below a nanosecond.
+- **Load tracking loses the DC operating point.** A sense copy of the pass current mirrored into the
+  folding sinks left the loop bench with no operating point at 1 to 20 mA (Newton, gmin and source
+  stepping all fail; with the transient fallback the deck lands at VSNS near 0 V). On the landed ea the
+  same mirror fails at 5 mA unless its current is capped at 0.5 uA. Open.
+- **A start-up hold that lets go at an hv threshold is late when cold.** Holding GATE at VIN until SS
+  passes an hv NMOS threshold (near 0.8 V at -40 C) cut the 10 us power-up's peak at ff_cold from 3.30
+  to 1.67 V, but the loop then starts from a GATE at VIN with its target already at 1.2 V, and enable
+  at ss_cold took 26.5 us against 18.65 us. The hold needs a lower threshold, or has to let go as the
+  bias starts.
