@@ -189,13 +189,13 @@ a corner is named; rows still missed stand in signoff/pending with their figures
      - high
      - Cm into f1 holds GATE, which moves only at the current that reaches the folding nodes; a path that answers the error within 50 ns, sized in a large-signal table beside the loop's
      - make steptable (doc/steptable.md); load_step at every corner; gate_slew rows
-     - open: the table shows no path answering within the window on the landed ea; four scratch versions of the second ea in doc/design.md (best 275.6 mV and 1.326 V, with a 25 MHz ring)
+     - open: the table shows no path answering within the window on the landed ea; scratch versions of the second ea in doc/design.md (in transistors best 275.6 mV and 1.326 V, with a 25 MHz ring; a behavioural dV/dt path into GATE 63 to 191 mV)
    * - G2
      - The ideal fast paths of the scratch bench: dV/dt into the folding nodes limit-cycles at 20 mA; a feedforward driven from N1 does nothing; an auxiliary at VOUT driven by VSNS works at 36 mV an e-fold and loses the hand-over when steeper
      - high
      - the fast path senses the error itself, with its own preamplifier, and the main loop takes the load back at gm1/Cm of about 1e6 /s; each path's stability shown by its own run
      - grid model with the path's rest conductance and the hand-over constraint (make looptable: 59.1 deg worst case, model); step_paths hand-over figure
-     - open: on transistors the exponential path rings at 20 to 25 MHz; its gain must be capped where its current is large (doc/failures.md, "Second error amplifier")
+     - open: on transistors the exponential path rings at 20 to 25 MHz and the class-AB dV/dt path compresses its signal (doc/failures.md, "Second error amplifier")
    * - G3
      - VOUT reaches 3.30 V on the 10 us power-up at ff_cold, 3.27 V out of dropout, 1.80 V on release
      - high

@@ -136,10 +136,13 @@ the step. On the landed ea (tt, schematic) nothing answers within the window. At
 ea's pin adds 8 uA by 100 ns and the pass device 0.15 mA at 0.1 mA (3 mA at 20 mA), so the modelled
 dip passes 250 mV at 55 ns (120 pF) and 22 ns (20 pF), as with no path at all.
 
-We built four versions of the second ea in a scratch copy of the tree, each a SPICE netlist in place of
-build/ea.spice, and ran the project's benches on them at tt on the schematic (`signoff sim
-signoff/notavo.toml BENCH --corner tt --schematic`). None of them is in cells/ea.sch, because none
-holds the loop's operating point and the step together yet. Each is recorded with the figure it gave.
+We built versions of the second ea in a scratch copy of the tree, each a SPICE netlist in place of
+build/ea.spice, and ran the project's benches on them on the schematic (`signoff sim
+signoff/notavo.toml BENCH --corner CORNER --schematic`, tt unless a corner is named). Attempts 6 to 8
+put behavioural elements into the scratch netlist to sort the means, as the review's ideal runs did;
+none of those elements is in the product. None of the versions is in cells/ea.sch, because none holds
+the loop's operating point, its margins and the step together yet. Each is recorded with the figure
+it gave.
 
 | Attempt | What was tried | Figures (tt, schematic, 100 pF unless named) |
 |---|---|---|
@@ -148,6 +151,13 @@ holds the loop's operating point and the step together yet. Each is recorded wit
 | 3 | Attempt 2 without the devices at VOUT: only the adaptive tail and sinks | VOUT held within 150 mV for the first 300 ns, then a 20 MHz ring while the boost lasts: 274 mV and 1.40 V; with the rest point moved by 0.25 to 0.75 uA of sink, 205 to 313 mV at 100 pF and 568 to 1185 mV at 0 pF |
 | 4 | The small-signal loop of attempts 2 and 3 (loop, 15 points). Every attempt carries load tracking: a 3 um sense copy of the pass device mirrored x2 into both folding sinks, beside the undegenerated pair | attempt 2: 44.7 and 57.5 deg at 0 and 0.1 mA with no load capacitance, 31.8 and 35.1 deg with 100 pF, -7.7 and 45.7 deg at 1 mA, no DC operating point at 5 and 20 mA; attempt 3: 27.1 to 57.5 deg at 0 and 0.1 mA, no DC operating point from 1 mA up. The same mirror added to the landed ea also loses the operating point at 5 mA; it converges with the tracking current capped at 0.5 uA and not at 2 uA |
 | 5 | Attempt 2 with cout raised from 20 to 100 pF, and attempt 2 with the preamplifier degenerated two and four times more (one e-fold per about 28 and 38 mV at VOUT) | 286 mV at 100 pF and 405 mV at 0 pF with 100 pF of own capacitance, still ringing at about 20 MHz; 446 and 602 mV with the gentler preamplifier, and 1.35 to 1.69 V on release |
+| 6 | A dV/dt path in behavioural elements (scratch only): FB through 3 pF and 150 kOhm into a 0 V sense, its current times K pulled from GATE on a fall and pushed into GATE on a rise, beside the undegenerated main loop of attempt 1 with a 6 uA tail and Cm 40 pF | 191, 100 and 63 mV for K of 100, 200 and 300, at 0 and 100 pF, regulating before the step; release 1.80 V, since M12 pulls GATE back down once Cm lifts f1 and N1; with the rise path also pulling N1 down (times 50) 1.46 V, and with the rise doubled 1.40 V at 100 pF and 1.44 V at 0 pF |
+| 7 | Attempt 6 with a matching current into f1, so that Cm's charge does not reach the folding node | the output creeps: 1.09 V 28 us after enable, as the f1 current cancels stage 1 on every slow ramp (soft start, enable) |
+| 8 | Attempt 6 on the landed ea (degenerated pair, booster) | the output creeps to 1.12 V and power_up_fast reads 10 to 66%: 5 uS of gm1 cannot override the path |
+| 9 | Attempt 6 in transistors: 10 pF from FB into a class-AB common gate (NMOS for the fall, PMOS with its own well for the rise), two mirrors of gain 30 to 120 into GATE, on the landed ea | 476 to 912 mV, release 1.80 V: the common gate needs 80 to 200 mV at its source before it carries the path's current, which the 25 to 50 mV at FB never gives, and a rest current large enough to avoid that, multiplied by the mirrors, unbalances stage 2 (N1 at 0.07 V at rest) |
+| 10 | Load tracking that keeps its DC point (below) on the landed ea, with the folding sinks cut from 12 to 1.5 uA, Cr's replica sinks from 2 to 0.5 uA and the minimum-load sink raised from 12 to 48 uA (loop, all 15 points, five corners) | tt: 48.2 to 108 deg at every point; ff_cold 43.0 and ff_hot 40.9 deg worst; ss_hot 51.6 deg worst where it regulates (not at 20 mA, 1.5 V); ss_cold no operating point, as before; psrr 49.1 dB, dropout 264 mV, enable 11.1 us at tt; but power_up_fast 2.2 to 65% (a relaxation cycle at ff_hot between 0 and 3 V), as the booster overruns the small folding current |
+| 11 | Attempt 10 with 6 uA folding sinks, and with the booster's mirrors cut to 5 and 4 or 10 and 8 units | 6 uA: power_up_fast 0.13 to 3.3%, pm 32.7 deg worst at tt; weaker booster: power_up_fast 11 to 97% |
+| 12 | The undegenerated loop of attempt 1 with the tracking of attempt 10 and 5.5 uA folding sinks | -44 to 1 deg at 1 to 20 mA with no load capacitance; with 100 pF of own capacitance 37 to 72 deg where it converges, and no DC point at 0.1 and 5 mA |
 
 The step table of attempt 2 (step_paths on the scratch copy, tt, schematic) shows the path doing what
 the budget asks: at 150 mV of error it adds 14.4 mA by 100 ns at 0.1 mA, the modelled dip over the
@@ -165,15 +175,33 @@ path is therefore too strong once it is on, and a linear one too weak. The adapt
 problem into the main loop. Its boost raises gm1 while the pair is still within its linear range
 (about 140 mV at VOUT), and the boosted crossover outruns the non-dominant poles.
 
-What this leaves for the next version:
+**Load tracking and the DC operating point.** The loop bench's operating point is found only by
+dynamic gmin stepping (source stepping fails even for the landed ea). With a tracking mirror that
+stepping folds: while gmin is large GATE sits low, the sense device runs at full drive, its copies pull
+f1 and f2 to a few mV, the weakened cascodes carry equal small currents and the pair's signal is lost,
+so M12 holds GATE low (5 mA, tt: GATE 0.03 to 0.30 V, sense current 61 to 77 uA against 5.4 uA at the
+real point). At 20 mA there is also a true second solution, VOUT at 0.06 V, where the folding branches
+would need 55 uA against the PMOS mirror's 45 uA. What converged by itself at 0 to 25 mA at tt on the
+landed ea: the sense device fed through a PMOS current source from the bias (a soft ceiling near 8 uA,
+which compresses the tracking to about 7 uA at 20 mA), copies of one or two into the folding sinks, and
+a 0.14 uA pull-down on N1 matched by an equal sink on f2. The pair cancels while the folding stage
+works; when f1 and f2 collapse the f2 sink cannot draw, N1 is pulled low and GATE is released. It
+costs -0.25% of regulation at 20 mA. These runs used the bench's deck directly with ngspice's own
+operating point; convergence held at every load tried, but it rests on a small margin.
 
-- the fast path's gain capped where its current is large, so that its loop stays damped with the
-  delay it has (source degeneration of the output device, or a preamplifier that saturates), and its
-  delay cut by a smaller output device driven from a low-impedance node;
-- the own output capacitance raised towards the grid set's 100 pF, which lowers every g/C above;
-- the adaptive tail made to decay with the error before the pair enters its linear range;
-- load tracking that keeps the DC operating point (the grid set's tracking, 2 uA plus I_pass/548,
-  needs about 37 uA a branch at 20 mA).
+**What the runs show.** The margins can be held at every tt point on the schematic with the landed
+structure (attempt 10), and the step can be held to about 100 mV at tt by a dV/dt path into GATE that
+pulls N1 down on a rise (attempt 6), but not with the landed main loop: the path needs a main loop
+that can override it on slow ramps, an undegenerated pair, and that loop has not yet kept both its DC
+point and its margins (attempt 12). The order of work this sets for the next version:
+
+- the undegenerated main loop of the grid set with 100 pF of own capacitance, its tracking as above and
+  stage 2 tracking the load, until it converges and holds its margins at the 15 points;
+- then the dV/dt path in transistors: class-AB common gates whose rest current is subtracted by a
+  replica of themselves (the same devices and bias, no cap), so that the rest can be large enough for a
+  low input impedance while the mirrors into GATE and N1 carry only the signal;
+- the booster removed once that path carries enable and power-up;
+- the exponential path at VOUT only with its gain capped where its current is large.
 
 A start-up hold was also tried on the landed ea: a PMOS from VIN to GATE and an NMOS from N1 to VSS,
 on until SS passes an hv NMOS threshold, with bias-fed inverters and no static current in power-down.
@@ -496,7 +524,8 @@ signoff/pending lists every row that misses, with its best figure. The error amp
 first circuit's, so its open items stand: the light-load margins (28 degrees at tt), the load step
 (VOUT collapses for about 2 us), GATE's slew (0.4 to 0.7 V/us), the overshoot rows, accuracy under
 mismatch (sigma about 4% from the degenerated pair), and ss_cold, where no operating point converges
-without the transient fallback. The next error amplifier has to bring three things together. The
-load-tracking folding current gives the margins. An undegenerated pair gives the headroom and the
-offset. A slew mechanism with no dead zone, and a preamplified exponential stage or a fast path that
-delivers Cm's charge at f1, is what is still missing.
+without the transient fallback. The next error amplifier has to bring three things together: the
+load-tracking folding current for the margins, with a DC point that converges by itself; an
+undegenerated pair for the headroom, the offset and a main loop that can override a fast path; and a
+fast path with no dead zone. "The second error amplifier on the schematic" records what each of these
+gave on its own in scratch runs and the order of work that follows from them.

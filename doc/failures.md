@@ -283,8 +283,23 @@ schematic"), at tt on the schematic. None of these versions is in cells/ea.sch.
   has to be capped where its current is large, or its delay cut below a nanosecond.
 - **Load tracking loses the DC operating point.** A sense copy of the pass current mirrored into the
   folding sinks left the loop bench with no operating point at 1 to 20 mA (Newton, gmin and source
-  stepping all fail; with the transient fallback the deck lands at VSNS near 0 V). On the landed ea the
-  same mirror fails at 5 mA unless its current is capped at 0.5 uA. Open.
+  stepping all fail; with the transient fallback the deck lands at VSNS near 0 V). Cause: gmin stepping
+  folds where the sense device, at full drive, pulls both folding nodes to ground and the pair's signal
+  is lost; at 20 mA a second solution exists where the folding branches need more than the PMOS mirror
+  gives. Fix found in scratch (doc/design.md, "Load tracking and the DC operating point"): the sense
+  current fed from a bias current source, which caps it, and a pull-down on N1 matched by a sink on f2.
+- **A small folding current against the booster.** With the folding sinks cut from 12 to 1.5 uA for the
+  light-load margins, the booster's 30 and 20 unit mirrors overran them after power-up: at ff_hot the
+  output cycled between 0 and 3 V, and power_up_fast read 2.2 to 65% against 0.05 to 2.5%. At 6 uA it
+  recovered and the margin fell back to 32.7 degrees, and weaker booster mirrors lost the power-up
+  altogether. The booster and a small folding current do not go together.
+- **A current into f1 that matches Cm's charge cancels stage 1 on slow ramps.** It was meant to keep a
+  GATE fast path from being fought through Cm, but under the soft start it pulled as much from f1 as the
+  pair put in, and the output crept to 1.09 V 28 us after enable. The rise path pulls N1 down instead.
+- **A class-AB common gate compresses the signal it senses.** Fed from FB through 10 pF at 50 to 300 nA
+  of rest current, the common gate needs 80 to 200 mV at its source before it carries the path's
+  current, more than FB moves in the step; raising its rest current without subtracting it unbalanced
+  stage 2 through the mirrors (N1 at 0.07 V at rest).
 - **A start-up hold that lets go at an hv threshold is late when cold.** Holding GATE at VIN until SS
   passes an hv NMOS threshold (near 0.8 V at -40 C) cut the 10 us power-up's peak at ff_cold from 3.30
   to 1.67 V, but the loop then starts from a GATE at VIN with its target already at 1.2 V, and enable
