@@ -31,19 +31,19 @@ C {lab_pin.sym} 420 -370 0 1 {name=ltd lab=tail}
 C {lab_pin.sym} 420 -400 0 1 {name=ltb lab=VIN}
 T {tail 2 uA: two pin-diode units} 440 -360 0 0 0.15 0.15 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -400 0 0 {name=M8 l=2u w=16u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -400 0 0 {name=M8 l=2u w=32u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -400 0 0 {name=l8g lab=nd}
 C {lab_pin.sym} 620 -430 0 1 {name=l8s lab=VIN}
 C {lab_pin.sym} 620 -370 0 1 {name=l8d lab=p1}
 C {lab_pin.sym} 620 -400 0 1 {name=l8b lab=VIN}
-T {mirror 11 uA, long for matching} 640 -360 0 0 0.15 0.15 {}
+T {mirror 11 uA, long for matching; 32u keeps VSG low enough for the folding stack at 1.48 V hot (dropout)} 640 -360 0 0 0.15 0.15 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -400 0 0 {name=M9 l=2u w=16u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -400 0 0 {name=M9 l=2u w=32u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -400 0 0 {name=l9g lab=nd}
 C {lab_pin.sym} 820 -430 0 1 {name=l9s lab=VIN}
 C {lab_pin.sym} 820 -370 0 1 {name=l9d lab=p2}
 C {lab_pin.sym} 820 -400 0 1 {name=l9b lab=VIN}
-T {mirror 11 uA, long for matching} 840 -360 0 0 0.15 0.15 {}
+T {as M8} 840 -360 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -400 0 0 {name=MCP l=6u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -400 0 0 {name=lcpg lab=vcp}

@@ -68,8 +68,8 @@ sink_columns = ["VSS"] + paired("ABBAABBAABBA", "f1", "f2", "VSS") + ["VSS"]
 device("sinks", "hvn", 4, 4, sink_columns, ["VSS"] + ["ibp0"] * 24 + ["VSS"], "VSS")
 
 # Load mirror, interdigitated likewise; dummies off at VIN
-load_columns = ["VIN"] + paired("ABBAABBA", "p1", "p2", "VIN") + ["VIN"]
-device("load", "hvp", 2, 2, load_columns, ["VIN"] + ["nd"] * 16 + ["VIN"], "VIN")
+load_columns = ["VIN"] + paired("ABBAABBAABBAABBA", "p1", "p2", "VIN") + ["VIN"]
+device("load", "hvp", 2, 2, load_columns, ["VIN"] + ["nd"] * 32 + ["VIN"], "VIN")
 
 # hv PMOS, bulk VIN
 plain("MPB0", "hvp", 2, 2, 1, "ibn0", "ibn0", "VIN", "VIN")
