@@ -205,6 +205,6 @@ a corner is named; rows still missed stand in signoff/pending with their figures
    * - G4
      - Dropout 348 mV at ss_hot and 319 mV at ff_hot, 20 mA
      - high
-     - stage 2's pull-down sized for GATE's floor at 1.48 V hot, or W from the budget
+     - stage 2's pull-down sized for GATE's floor at 1.48 V hot, or W from the budget; the runs traced it to the PMOS load mirror's diode, widened from 16 to 32 um a side
      - dropout row
-     - open: the first ea's stage 2 is unchanged
+     - fixed: the cause was stage 1's folding stack, not stage 2; the load mirror at 32 um a side gives 166 to 269 mV at every corner (CI, extracted ea)

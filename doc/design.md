@@ -247,6 +247,32 @@ device's VSG as 0.5 V cold. What fails at ss_cold is the DC operating point, whi
 find without its transient fallback (F4): the AC benches, loop and psrr, need one and stay open there.
 Without the degeneration the stack is 0.12 V lower.
 
+The folding stage has a second stack, from VIN through the PMOS load mirror's diode (M9 with its
+cascode M11) and the diode-side NMOS cascode M7 to the folding sink M5. At ss_hot the dropout bench
+showed it running out before GATE reached its floor (do_probe scratch copy of the dropout bench,
+schematic, 20 mA). With the mirror at 16 um a side, M9's VSG was 1.04 V at 1.44 V on the pin, nd sat
+at 0.40 V and f2 at 0.34 V, so M7 had 65 mV across it. The diode side then no longer set the mirror,
+stage 1's gain collapsed, N1 stayed at 0.83 V and GATE at 0.34 V while FB fell 21 mV. The output was
+1% low at 348 mV of dropout. At 32 um a side the same current needs about 0.1 V less VSG, M7 stays
+in saturation down to the dropout point, and GATE reaches its floor:
+
+| Corner | Dropout, 16 um (landed) | Dropout, 32 um (this revision) |
+|---|---|---|
+| tt | 246 mV | 208 mV |
+| ss_cold | 220 mV | 202 mV |
+| ss_hot | 348 mV | 269 mV |
+| ff_cold | 179 mV | 166 mV |
+| ff_hot | 319 mV | 229 mV |
+
+The landed figures are from the sign-off run of the previous revision, the new ones from this
+revision's CI run, both on the extracted ea. At 64 um a side the schematic
+gave 163 to 251 mV, but the drawn mirror's row would have grown by about 150 um. The wider mirror also
+raised ea_gain at the slow corners (65.2 dB at ss_cold and 64.3 dB at ss_hot, against 61.1 and 59.0),
+and left the worst phase margins where they were (29.0, 28.3 and 27.0 degrees at tt, ff_cold and
+ff_hot, against 28.9, 28.3 and 27.5), all from this revision's CI run on the extracted ea. At ss_hot,
+1.5 V, every loop point now regulates (worst 32.7 degrees), and the accuracy row there moved from
+1.181 to 1.197 V.
+
 ## Power-down
 
 With PD high every branch is off, GATE is pulled to VIN, the input pair's sources are pulled low, and
@@ -294,7 +320,7 @@ with 137 mV from VIN to VOUT, metal included (pass device sweep in a scratch dec
 | Budget | Plan | Schematic (bench) |
 |---|---|---|
 | Quiescent current, divider excluded | 60 uA target, 120 uA limit | 69.1 uA (iq, from a transient start) |
-| Dropout at 20 mA | 250 mV | 242 mV (dropout) |
+| Dropout at 20 mA | 250 mV | 208 mV (dropout, extracted ea, CI) |
 | No-load balance | Idiv + Isink >= 2 (pass leakage + feedforward) | 7.8 + 12 uA against 2 (0.08 + 8) uA |
 | Power-down input current | 1 uA at ff_hot | 0.04 uA at tt, 0.16 uA at ff_hot (powerdown) |
 
@@ -386,7 +412,7 @@ build/layout/ea.gds; KLayout adds the EXTBlock layer over the rppd bodies, which
   tracks at one end of a channel, and their trunks take the two ends of the trunk set
   (doc/failures.md, "Layout of ea").
 
-ea measures 273 by 477 um, 119,570 um2 (signoff run signoff/ea.toml, figure ea.area_um2). In that
+ea measures 285 by 485 um, 138,041 um2 (signoff run signoff/ea.toml, figure ea.area_um2). In that
 run DRC in the kit's KLayout deck had zero errors and netgen matched the layout to build/ea.spice.
 Its DRC report (build/signoff/ea/drc/) lists the rules that ran: LU.b, the wide-line spacing rules
 M1.e, M1.f, M2.e to M5.f and TopMetal2's TM2.bR, with TM1.a, TM1.b, TM2.a and TM2.b. The extracted

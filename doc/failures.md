@@ -263,6 +263,14 @@ is in cells/ea.sch yet; doc/design.md has their figures.
 - A load that fades below 0.2 V, as in the transistor benches, made the model's output chatter between
   steps; the model's bench uses an ideal current source and the model's clamp at 0 V.
 
+## Dropout
+
+- **The load mirror's diode squeezed the folding stack hot.** At ss_hot and ff_hot the output fell 1%
+  at 348 and 319 mV of dropout while GATE still sat 0.26 to 0.34 V above ground: with 16 um a side, the
+  diode of the PMOS load mirror took 1.04 V of the 1.44 V on the pin, which left the diode-side NMOS
+  cascode 65 mV, and stage 1's gain collapsed. The mirror is now 32 um a side (doc/design.md, "Headroom
+  at 1.48 V"). A larger stage-2 pull-down (16 um for 4 um) had moved the figure by 6 mV only.
+
 ## Second error amplifier
 
 Met on the scratch versions of the second ea (doc/design.md, "The second error amplifier on the
