@@ -141,7 +141,7 @@ a corner is named; rows still missed stand in signoff/pending with their figures
      - high
      - every bench turns the fallback off (optran with a zero step) and prints no figure when the operating point or an analysis fails
      - every bench; the fallback is refused at ss_cold and in the 3.3 V slow and cold crossing
-     - fixed in the benches; ss_cold open
+     - fixed in the benches; the bias cell's zero-current state is no DC solution since M55 and M56 (doc/design.md, "DC start-up"); ss_cold and ff_cold at 1.8 V open, as gmin stepping still folds on the bias's low-current branch
    * - F5
      - Enable at ss_cold 23.6 us: Cr plate rr charged to VIN in power-down
      - high
@@ -189,7 +189,7 @@ a corner is named; rows still missed stand in signoff/pending with their figures
      - high
      - Cm into f1 holds GATE, which moves only at the current that reaches the folding nodes; a path that answers the error within 50 ns, sized in a large-signal table beside the loop's
      - make steptable (doc/steptable.md); load_step at every corner; gate_slew rows
-     - open: the table shows no path answering within the window on the landed ea; scratch versions of the second ea in doc/design.md (in transistors best 275.6 mV and 1.326 V, with a 25 MHz ring; a behavioural dV/dt path into GATE 63 to 191 mV)
+     - open: the table shows no path answering within the window on the landed ea; scratch versions of the second ea in doc/design.md (in transistors best 275.6 mV and 1.326 V, with a 25 MHz ring; a behavioural dV/dt path into GATE 63 to 191 mV; the same path in transistors, attempt 13, 106 to 172 mV at 1.8 V with 100 pF of own capacitance, but it holds VOUT near VIN at 3.3 V with no load capacitance)
    * - G2
      - The ideal fast paths of the scratch bench: dV/dt into the folding nodes limit-cycles at 20 mA; a feedforward driven from N1 does nothing; an auxiliary at VOUT driven by VSNS works at 36 mV an e-fold and loses the hand-over when steeper
      - high
@@ -201,7 +201,7 @@ a corner is named; rows still missed stand in signoff/pending with their figures
      - high
      - GATE held to VIN until bias and soft start are up; a class-AB GATE pull-up that tracks VIN
      - overshoot rows at every corner
-     - open: a hold released at an hv threshold brought the power-up peak to 1.67 V at ff_cold but delayed enable at ss_cold to 26.5 us, and was not taken in
+     - part fixed: cell hold keeps ea powered down (GATE at VIN) until the bias runs and VIN stops rising fast; power_up on the schematic peaks at 1.20 to 1.32 V at tt and both ss corners, and at ff_cold and ff_hot at 1.21 to 1.34 V except 10 mA with no capacitance (1.86 and 3.17 V); enable at ss_cold 18.41 us (doc/design.md, "Start-up hold"). Open: out of dropout (3.26 V) and release (1.80 V), which need a GATE pull-up inside ea
    * - G4
      - Dropout 348 mV at ss_hot and 319 mV at ff_hot, 20 mA
      - high

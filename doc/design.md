@@ -158,6 +158,7 @@ it gave.
 | 10 | Load tracking that keeps its DC point (below) on the landed ea, with the folding sinks cut from 12 to 1.5 uA, Cr's replica sinks from 2 to 0.5 uA and the minimum-load sink raised from 12 to 48 uA (loop, all 15 points, five corners) | tt: 48.2 to 108 deg at every point; ff_cold 43.0 and ff_hot 40.9 deg worst; ss_hot 51.6 deg worst where it regulates (not at 20 mA, 1.5 V); ss_cold no operating point, as before; psrr 49.1 dB, dropout 264 mV, enable 11.1 us at tt; but power_up_fast 2.2 to 65% (a relaxation cycle at ff_hot between 0 and 3 V), as the booster overruns the small folding current |
 | 11 | Attempt 10 with 6 uA folding sinks, and with the booster's mirrors cut to 5 and 4 or 10 and 8 units | 6 uA: power_up_fast 0.13 to 3.3%, pm 32.7 deg worst at tt; weaker booster: power_up_fast 11 to 97% |
 | 12 | The undegenerated loop of attempt 1 with the tracking of attempt 10 and 5.5 uA folding sinks | -44 to 1 deg at 1 to 20 mA with no load capacitance; with 100 pF of own capacitance 37 to 72 deg where it converges, and no DC point at 0.1 and 5 mA |
+| 13 | The dV/dt path of attempt 6 in transistors, beside the undegenerated pair of attempt 1 (6 uA tail) and 100 pF of own capacitance: VOUT through 2.5 pF into the source of an 8 uA class-A common gate (hv NMOS 8/0.5 um, its source held by an 8 uA sink, its gate by a diode replica); its drain current copied twice by a PMOS mirror; 1.25 times the rest current subtracted from one copy, whose excess drives an NMOS mirror of 30 pulling GATE down, and 0.75 times from the other, whose deficit drives a PMOS mirror of 30 pushing GATE up. The subtraction leaves both mirrors off at rest, so the path adds nothing to the small-signal loop | undershoot 106 mV at 100 pF and 172 mV at 0 pF at 1.8 V (mirror of 25: 133 and 181 mV); GATE slew 3.9 to 4.4 V/us down and 1.8 to 2.3 up; release 1.80 V; loop at the 15 points 28.9 to 81.3 deg, as the main loop alone. With 20 pF of own capacitance it limit-cycles at rest at 0 pF. At 3.3 V with no load capacitance it holds VOUT near VIN after power-up (the path opposes every fall faster than its 0.8 V/us threshold, and 0.1 mA into 100 pF falls faster), and power_up_fast reads 25 to 29% at 10 mA. Blocking the fall side with the booster pair's high-side current while VOUT is above its set point lets it regulate at 3.3 V (65 to 145 mV), but a threshold high enough for 3.3 V (1.5 to 2 times the rest current) gives 336 to 865 mV at 1.8 V |
 
 The step table of attempt 2 (step_paths on the scratch copy, tt, schematic) shows the path doing what
 the budget asks: at 150 mV of error it adds 14.4 mA by 100 ns at 0.1 mA, the modelled dip over the
@@ -203,11 +204,15 @@ point and its margins (attempt 12). The order of work this sets for the next ver
 - the booster removed once that path carries enable and power-up;
 - the exponential path at VOUT only with its gain capped where its current is large.
 
+The transistor path of attempt 13 shows that the step can be held below 250 mV at tt without a dead zone in the error: a dV/dt path whose rest current is subtracted leaves the small-signal loop alone, and its mirrors, a few um wide, turn on within a few ns. What it lacks is a condition on the output's level. A path proportional to dVOUT/dt cannot tell a dip below the set point from a fall towards it, so it fights the output coming down from any overshoot at the rate the load sets, and its threshold in V/us cannot be both below the step's first 20 ns and above the unloaded fall at 3.3 V. The next version gates each side by the error's sign through a pair of its own, and makes the mirrors' copy errors independent of VIN (cascodes, or the 2 um lengths tried last), so that one threshold holds from 1.5 to 3.3 V.
+
 A start-up hold was also tried on the landed ea: a PMOS from VIN to GATE and an NMOS from N1 to VSS,
 on until SS passes an hv NMOS threshold, with bias-fed inverters and no static current in power-down.
 It brought the 10 us power-up's peak from 3.30 to 1.67 V at ff_cold and from 1.51 to 1.80 V down to
 1.39 to 1.48 V at tt, but the hold lets go only at SS near 0.8 V when cold, and enable at ss_cold went
-from 18.65 to 26.5 us (enable, schematic). It was not taken in.
+from 18.65 to 26.5 us (enable, schematic). It was not taken in. The hold that replaced it is in "Start-up hold".
+
+The minimum-load sink at VOUT (MF4, 12 uA) was doubled to close the function row at ss_cold, where the unloaded output had not settled 28 us after enable (3.16% on the extracted ea in CI). At 24 uA the function row reads 1.46% at ss_cold on the extracted ea (0.62% on the schematic), and at 18 uA 0.69% on the schematic. The 10 us power-up at ff_hot then depends on the netlist: power_up_fast reads 0.60% on the schematic at both sizes but 80% at 24 uA on the extracted ea (an earlier run at 18 uA read 56%), against 0.60% with 12 uA, so the sink stays at 12 uA and the function row at ss_cold stays pending.
 
 ## Large signal
 
@@ -283,6 +288,88 @@ reversed cascode at enable. The enable row at ss_cold went from 23.6 us to 17.1 
 3.3 V in 10 us and steps it 1.5 to 3.3 V in 1 us with PD high. The largest voltage across a thin-oxide
 device is 0.60 V at tt and ss_cold (VREF against the grounded pair), against the project's 1.5 V.
 
+## Start-up hold
+
+The ea cannot move GATE up faster than its folding current over Cm, 0.2 to 0.5 V/us (gate_slew_up),
+and before the bias runs it does not hold GATE at all. The 10 us power-up ramps VIN at 0.15 V/us
+(ss, 1.5 V), 0.18 V/us (tt) and 0.33 V/us (ff, 3.3 V). Two things lifted VOUT to the input on it. While
+the bias was dead, f1 and f2 floated up with VIN. When the bias started (VIN near 1.45 V at tt, 1.6 V
+at ff_cold) the folding sinks pulled f1 to 0.2 V, and Cm took GATE down by the same 0.8 V: at tt
+GATE fell from 1.02 to 0.27 V in 0.2 us and VOUT reached 1.40 V with the ramp not yet over (probe of
+the power_up deck, schematic). At ff the loop then started from that GATE while VIN still rose at
+0.33 V/us, which GATE could only follow with a constant VSG, and VOUT stayed at the input.
+
+Cell hold keeps ea in its own power-down state until the bias runs and VIN has stopped rising fast.
+That state is the right precharge: GATE at VIN, N1, f1 and f2 at VSS, so Cm holds VIN. ea's pd and pdb
+now come from hold (eapd = pd or ibh or ibr, in a wired gate with no stacked devices), and pdctl
+drives only bias and hold.
+
+| Detector | Element | Sizing |
+|---|---|---|
+| Bias ready (ibh) | C1 0.3 pF from VIN, drawn by 2 bias units (1 uA), set to VIN in power-down | With about 20 fF on the node it sits at 0.94 VIN while the bias is dead. It lets go C1 (VIN - 0.7 V)/Ib after the bias starts, 0.6 us at 3.3 V and 0.25 us at 1.5 V, and a ramp needs Ib/C1 = 3.3 V/us to lift it again |
+| Input ramp (ibr) | C2 5 pF from VIN, drawn by 2 bias units, clamped by a 0.5/16 um diode, cleared in power-down and while ea runs | Holds while VIN rises faster than Ib/C2, 0.2 V/us at tt (0.15 at ss_cold, 0.28 at ff), so the 3.3 V ramp is held to its end. It lets go 1 to 2 us later, when ibr has fallen from the clamp (a threshold plus 0.3 to 0.5 V) to the trip (a threshold plus 0.15 V), and holds SS at VSS while it lasts, so ea starts on a fresh soft start |
+| Trip | 1/8 um PMOS pull-up against 8/0.6 um NMOS inputs | The pull-up carries 20 uA at most, so each input trips about 0.15 V above its threshold. It is off in power-down. A 1/2 um PMOS on eapd snaps the node up once ea is let go, so that ea's gates never rest half on at a low VIN |
+
+Nothing in hold conducts at rest: ibh and ibr sit at VSS with their sinks at zero VDS, and the
+pull-up's node at VIN. In power-down ibh is at VIN, ibr at VSS, the pull-up off and the bias off
+(powerdown at ff_cold: 0.040 uA, as before). The ramp detector is cleared while ea runs, so a line step
+in regulation does not restart the regulator. The delay added to enable is the bias-ready time:
+enable at ss_cold settles in 18.41 us against 18.67 us before.
+
+| Bench (schematic, one corner each) | Before the hold | With the hold |
+|---|---|---|
+| power_up tt, highest output | 1.52 to 1.80 V | 1.20 to 1.32 V |
+| power_up ff_cold, highest output | 3.30 V; 2 of 4 load points stop (time step) | 1.29 to 1.34 V, 1.86 V with 10 mA and 0 pF |
+| power_up ff_hot, highest output | 2.50 to 3.19 V | 1.21 to 1.27 V, 3.17 V with 10 mA and 0 pF |
+| enable ss_cold, settling | 18.67 us | 18.41 us |
+| enable tt, settling and highest output | 11.27 us, 1.318 V | 11.14 us, 1.318 V |
+| function tt, 0.1 to 20 mA windows | 1.2005 to 1.2009 V | the same to 0.1 mV |
+| load_step tt, undershoot | 1198.7 mV | 1198.7 mV |
+| powerdown ff_cold, input current | 0.040 uA | 0.040 uA |
+
+With 10 mA and no capacitance at ff_cold, GATE comes down from VIN at 0.25 V/us once the hold lets
+go, the pass device turns on only when SS is already near VREF, and VOUT rings to 1.86 V for a few
+nanoseconds. At ff_hot that point is the limit cycle that ripple also finds. The 1 ms ramp at ff_cold
+still reaches 1.34 V with no load, as before: the hold does not act on it. The function figure at
+tt, 1.8 V, moved from 1.12 to 1.25% in its first window only (no load, 30 us after enable), where the
+output is still settling from the start.
+
+The hold does nothing for the steps out of dropout and from 1.8 to 3.3 V in 1 us (line_step at tt,
+3.26 V before and with an earlier revision of the hold; VOUT rings between 0 and 3 V after the step,
+and with this revision the run stops there at 35.6 us, as the unchanged tree's does at ff_cold). GATE would have to rise by the step in 1 us, about 2 V/us, and pulling it to VIN instead turns
+the pass device off under 10 mA: 10 mA into 120 pF is 83 V/us, so VOUT falls to zero within the edge
+and overshoots once the pull-up lets go. That needs a GATE pull-up inside ea that is not fought through
+Cm and N1.
+
+## DC start-up
+
+The bias cell's kick is a capacitor (C1): it starts the core when VIN ramps or PD falls, but the
+zero-current state was still a DC solution. M55, a follower on pcasc from VIN, and M56, a PMOS on
+SS, now hold kick up whenever pcasc is near VIN and SS near 0, which is the zero-current state, and let
+go once pcasc sits 1.2 to 1.35 V below VIN and SS is clamped. Model figures of the two devices alone
+(kick loaded by M37 with nbias at 0, or held at 0 with pcasc and SS at their running values):
+
+| Corner, VIN | kick, core off | M38's pull on pbias, core off | M55/M56 current, core running |
+|---|---|---|---|
+| ss_cold, 1.5 V | 0.99 V | 69 nA | 0.7 fA |
+| ss_cold, 3.3 V | 2.48 V | 3.5 uA | 15 fA |
+| ff_hot, 1.5 V | 1.07 V | 0.24 uA | 72 fA |
+| ff_hot, 3.3 V | 2.58 V | 3.2 uA | 0.43 nA |
+
+Before SS ramps, M56 gives up to 0.45 uA (ff_cold, 3.3 V) while the core runs; M37 sinks it with kick
+below 20 mV, under M38's and M41's thresholds. In power-down M36 holds kick at VIN and M55 and M56 float
+up to it, with no path to VSS.
+
+This does not yet give ngspice an operating point for loop and psrr at ss_cold (1.5 and 1.8 V) or at
+ff_cold (1.8 V).
+Dynamic gmin stepping passes a low branch of the core whose current scales with gmin and ends in a fold
+near 2.5e-8 S; on the way, ea's folding stage collapses (ss_cold, 1.8 V, 10 mA, 2.5e-8 S to ground at
+every node: VOUT 1.752 V, GATE 7 mV, FB 0.866 V, SS 0.083 V, f1 0.07 mV, f2 1.9 mV, n1 1.071 V, nd
+1.079 V, vcn 0.543 V). That state is not a DC solution of ea itself: with the bias held at its running
+currents and SS at 1.07 V, ngspice converges by itself at all four failing points, also from a starting
+guess at the collapsed state. The fold is the bias cell's. What removes it (doc/failures.md, "A DC
+start-up too weak for the solver") costs 0.18 to 1.08 uA at 2.5 to 3.3 V in transistors, and is not taken in.
+
 ## Crossings
 
 `make crossings` runs each block's shortest bench (bias_start for pdctl and bias, function and
@@ -305,7 +392,8 @@ doc/failures.md), not the circuit.
 | Cell | Contents | Key sizes |
 |---|---|---|
 | pdctl | two hv inverters, PDIN to pdb to pd | PMOS 4/0.5, NMOS 2/0.6 um |
-| bias | beta multiplier with rppd (169 kOhm), cascoded outputs, kick start-up, SS ramp and clamp | unit 4/4 um, K = 8 |
+| bias | beta multiplier with rppd (169 kOhm), cascoded outputs, kick start-up with a DC hold (M55, M56), SS ramp and clamp, two uncascoded sinks for hold | unit 4/4 um, K = 8 |
+| hold | start-up hold: bias ready and input ramp detectors, ea's power-down lines, SS hold | C1 0.3 pF, C2 5 pF |
 | ea | stage 1, stage 2, Cm, feedforward, booster, ripple feedforward, sink | Cm 40 pF, Cr 40 pF |
 | pass | hv PMOS, 400 fingers of 7.5 um, L 0.5 um, 0.3 Ohm metal estimate | W 3 mm |
 | cout | own output capacitance | 2 x 10 pF cap_cmim |

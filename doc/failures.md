@@ -83,6 +83,56 @@ place of the bias cell.
   about 2.5:1 over corners; an NMOS gate capacitor tracks the current and brings it to 1.5:1.
 - **Slow start at ss_cold.** The kick capacitor lost against the injectors' gate capacitance; raised
   to 150 fF and the injectors shortened.
+- **Zero-current state a DC solution.** The kick was a capacitor only: in a scratch copy without C1
+  and M36, enabled with VIN already up, the core stayed at 1e-15 A for 1 ms at every corner. M55 (a
+  follower on pcasc) and M56 (a PMOS on SS) now hold kick up while pcasc sits at VIN and SS at 0: the
+  same copy starts 0.1 to 0.2 us after enable at 3.3 V and 3.4 to 15 us at 1.5 V (ss_cold slowest), and
+  M56 carries 0.4 nA at ff_hot, 3.3 V once the core runs.
+- **A DC start-up fed from pdb drew current in power-down.** M55 first took pdb: 4.9 uA at 1.5 V and
+  29 uA at 3.3 V with PD high (bias_start, ss_cold), as M36 holds kick at VIN and M56 and M55 then
+  conduct backwards into pdb at 0 V. M55 now takes VIN: 1.7e-5 uA.
+- **A DC start-up too weak for the solver.** With M55 and M56 the circuit has no zero-current solution,
+  yet ngspice still finds no operating point for loop and psrr at ss_cold (1.5, 1.8 V) or ff_cold
+  (1.8 V). Its dynamic gmin stepping shunts every node to ground: on the way down the core sits on a low
+  branch whose current scales with gmin (pbias at its running level, nbias 0.50 to 0.56 V against
+  0.74 V, R1 at 5 mV against 70 mV), ea's folding nodes collapse (vcn 0.41 to 0.54 V against 1.15 V, f1
+  and f2 at a few mV, GATE near 0, VOUT at VIN), and the branch ends in a fold near 2.5e-8 S. Cause: a
+  start-up that has to beat gmin must give about 1 uA there. In scratch decks (ss_cold and ff_cold at
+  1.5 and 1.8 V, 10 mA) an ideal 1 uA pull on pbias that fades as SS rises to 0.9 V converged at all
+  four points; 0.1 uA did not, nor did releases on nbias or on a copy of the PMOS current. In
+  transistors (a 0.3/16 um PMOS from VIN on SS driving two 0.3/16 um pull-downs) it converges, but
+  draws 0.18 to 0.30 uA at 2.5 V and 0.65 to 1.08 uA at 3.3 V once running, because SS stays near
+  1.05 V while VIN rises; a release that follows VIN needs a reference that exists before the core
+  runs. Open.
+
+## Start-up hold
+
+- **GATE held while f1 floats.** A 20/0.5 um PMOS holding GATE at VIN, let go once a copy of the ibp1
+  diode had drawn 1 pF, kept the pass device off while the bias was dead, but ibp1 already carries the
+  kick's current 1.3 us before the core runs, and with GATE at VIN Cm had lifted f1 to VIN - 0.1 V. At
+  the release f1 was still at 1.2 V and N1 at VIN, M12 took GATE down, and VOUT went to the input
+  (power_up, tt, schematic, 1.80 V). ea is now held in its own power-down state, which keeps f1 at VSS,
+  and the release comes from a sink on nbias.
+- **A ramp detector whose trip sat above its clamp.** With a 12/0.5 um series PMOS in the gate that
+  reads it, the ramp node (clamped by one diode at 1.0 V at ff_cold) never reached the trip, ea was let
+  go at 6 us with VIN still rising, and VOUT reached 3.27 V (power_up, ff_cold). The inputs now face a
+  1/8 um pull-up of at most 20 uA, and trip about 0.15 V above their threshold.
+- **Slow edges and floating nodes stopped the solver.** A three-input NOR with 4/2 um PMOS let ea go
+  over microseconds at VIN near 0.8 V on the 1 ms ramp (time step too small at 444 us, power_up, tt).
+  The NAND that replaced it left its series nodes floating, and function at ss_cold, 3.3 V, stopped at
+  1.37 us; a clamp of two stacked diodes left its middle node floating, and the same bench at 1.8 V
+  stopped at 112 us. The gate is now a wired one with no stacked devices, and the clamp one 0.5/16 um
+  diode; the same runs complete.
+- **ea let go at 0.65 V.** On the 1 ms ramp at ff_hot the bias starts near 0.6 V, and the release
+  node rose through its trip so slowly that ea's power-down gates sat half on: the run stopped at
+  199.6 us (power_up, ff_hot, no load). A 1/2 um PMOS on eapd now snaps the node up once ea is let go.
+- **Pulling GATE to VIN on a line step empties the output.** A 2 pF sense of VIN's rise copied 900 times
+  into GATE held the pass device off during the 1 us step, but 10 mA into 120 pF is 83 V/us: VOUT fell
+  to zero within the edge, and when the pull-up let go with N1 at VIN it went to 3.26 V (line_step,
+  tt). Removed.
+- **A ramp detector left armed restarts the regulator.** When the ramp detector could also act once ea
+  ran, each 1 us line step put ea into power-down: VOUT fell to zero and still reached 2.70 V before
+  the hold acted (line_step, tt and ff_cold). It is cleared while ea runs.
 
 ## Benches
 
