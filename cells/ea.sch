@@ -24,19 +24,19 @@ C {lab_pin.sym} 220 -370 0 1 {name=lpb1d lab=ibn1}
 C {lab_pin.sym} 220 -400 0 1 {name=lpb1b lab=VIN}
 T {pin diode, 1 uA} 240 -360 0 0 0.15 0.15 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -400 0 0 {name=MT l=2u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -400 0 0 {name=MT l=2u w=12u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -400 0 0 {name=ltg lab=ibn0}
 C {lab_pin.sym} 420 -430 0 1 {name=lts lab=VIN}
 C {lab_pin.sym} 420 -370 0 1 {name=ltd lab=tail}
 C {lab_pin.sym} 420 -400 0 1 {name=ltb lab=VIN}
-T {tail 2 uA: two pin-diode units} 440 -360 0 0 0.15 0.15 {}
+T {tail 6 uA, six pin-diode units: 3 uA a side gives gm1 near 65 uS (weak inversion), gm1/Cm 1.6e6 /s with Cm 40 pF} 440 -360 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -400 0 0 {name=M8 l=2u w=32u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -400 0 0 {name=l8g lab=nd}
 C {lab_pin.sym} 620 -430 0 1 {name=l8s lab=VIN}
 C {lab_pin.sym} 620 -370 0 1 {name=l8d lab=p1}
 C {lab_pin.sym} 620 -400 0 1 {name=l8b lab=VIN}
-T {mirror 11 uA, long for matching; 32u keeps VSG low enough for the folding stack at 1.48 V hot (dropout)} 640 -360 0 0 0.15 0.15 {}
+T {folding mirror, 1.4 uA at no load to 11.5 uA at 20 mA; long for matching; 32u keeps VSG low enough for the folding stack at 1.48 V hot (dropout)} 640 -360 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -400 0 0 {name=M9 l=2u w=32u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -400 0 0 {name=l9g lab=nd}
@@ -52,12 +52,12 @@ C {lab_pin.sym} 1020 -370 0 1 {name=lcpd lab=vcp}
 C {lab_pin.sym} 1020 -400 0 1 {name=lcpb lab=VIN}
 T {weak diode: cascode gate below the mirror's} 1040 -360 0 0 0.15 0.15 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -400 0 0 {name=M13 l=2u w=16u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -400 0 0 {name=M13 l=2u w=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 -400 0 0 {name=l13g lab=ibn0}
 C {lab_pin.sym} 1220 -430 0 1 {name=l13s lab=VIN}
 C {lab_pin.sym} 1220 -370 0 1 {name=l13d lab=GATE}
 C {lab_pin.sym} 1220 -400 0 1 {name=l13b lab=VIN}
-T {stage-2 pull-up 8 uA} 1240 -360 0 0 0.15 0.15 {}
+T {stage-2 pull-up, fixed part 4 uA; the tracking part is MTP2. With 2 uA GATE rose too slowly once the pass turned on during enable: 1.80 V at 0 mA into 100 pF} 1240 -360 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -400 0 0 {name=MF2 l=0.5u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 -400 0 0 {name=lf2g lab=fd}
@@ -96,23 +96,23 @@ T {cascode, diode side} 840 -210 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=M1 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -100 0 0 {name=l1g lab=FB}
-C {lab_pin.sym} 320 -130 0 1 {name=l1s lab=t1}
+C {lab_pin.sym} 320 -130 0 1 {name=l1s lab=tail}
 C {lab_pin.sym} 320 -70 0 1 {name=l1d lab=f1}
-C {lab_pin.sym} 320 -100 0 1 {name=l1b lab=t1}
-T {FB input, weak inversion at 1 uA} 340 -60 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -100 0 1 {name=l1b lab=tail}
+T {FB input, undegenerated: 20 um2 a side, offset sigma 0.7 mV at FB (0.12% of VOUT)} 340 -60 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -100 0 0 {name=M2 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 -100 0 0 {name=l2g lab=VREF}
-C {lab_pin.sym} 520 -130 0 1 {name=l2s lab=t2}
+C {lab_pin.sym} 520 -130 0 1 {name=l2s lab=tail}
 C {lab_pin.sym} 520 -70 0 1 {name=l2d lab=f2}
-C {lab_pin.sym} 520 -100 0 1 {name=l2b lab=t2}
+C {lab_pin.sym} 520 -100 0 1 {name=l2b lab=tail}
 T {VREF input} 540 -60 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -100 0 0 {name=M3 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 -100 0 0 {name=l3g lab=SS}
-C {lab_pin.sym} 720 -130 0 1 {name=l3s lab=t2}
+C {lab_pin.sym} 720 -130 0 1 {name=l3s lab=tail}
 C {lab_pin.sym} 720 -70 0 1 {name=l3d lab=f2}
-C {lab_pin.sym} 720 -100 0 1 {name=l3b lab=t2}
+C {lab_pin.sym} 720 -100 0 1 {name=l3b lab=tail}
 T {soft start: the lower of VREF and SS wins} 740 -60 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 100 0 0 {name=M6 l=1u w=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -129,19 +129,19 @@ C {lab_pin.sym} 820 130 0 1 {name=l7s lab=f2}
 C {lab_pin.sym} 820 100 0 1 {name=l7b lab=VSS}
 T {cascode, diode side} 840 140 0 0 0.15 0.15 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 250 0 0 {name=M4 l=4u w=48u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 250 0 0 {name=M4 l=8u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 250 0 0 {name=l4g lab=ibp0}
 C {lab_pin.sym} 620 220 0 1 {name=l4d lab=f1}
 C {lab_pin.sym} 620 280 0 1 {name=l4s lab=VSS}
 C {lab_pin.sym} 620 250 0 1 {name=l4b lab=VSS}
-T {folding sink 12 uA; 192 um2 for matching, L 4u for low gds at 0.36 V} 640 290 0 0 0.15 0.15 {}
+T {folding sink 2.5 uA: with Cr's 2 uA replica, 1.5 uA of fixed folding current against the 3 uA half tail; gma near 35 uS puts the zero gma/Cm near 140 kHz, below the 0 mA crossover; 128 um2, L 8u for matching} 640 290 0 0 0.15 0.15 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 250 0 0 {name=M5 l=4u w=48u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 250 0 0 {name=M5 l=8u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 250 0 0 {name=l5g lab=ibp0}
 C {lab_pin.sym} 820 220 0 1 {name=l5d lab=f2}
 C {lab_pin.sym} 820 280 0 1 {name=l5s lab=VSS}
 C {lab_pin.sym} 820 250 0 1 {name=l5b lab=VSS}
-T {folding sink 12 uA} 840 290 0 0 0.15 0.15 {}
+T {folding sink 2.5 uA, as M4} 840 290 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 250 0 0 {name=MNB0 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 250 0 0 {name=lnb0g lab=ibp0}
@@ -157,26 +157,26 @@ C {lab_pin.sym} 220 280 0 1 {name=lnb1s lab=VSS}
 C {lab_pin.sym} 220 250 0 1 {name=lnb1b lab=VSS}
 T {pin diode, 1 uA} 240 290 0 0 0.15 0.15 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 250 0 0 {name=MCN l=14u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 250 0 0 {name=MCN l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 250 0 0 {name=lcng lab=vcn}
 C {lab_pin.sym} 1020 220 0 1 {name=lcnd lab=vcn}
 C {lab_pin.sym} 1020 280 0 1 {name=lcns lab=VSS}
 C {lab_pin.sym} 1020 250 0 1 {name=lcnb lab=VSS}
-T {weak diode: folding nodes at 0.36 V, so the sinks saturate and the line offset stays small} 1040 290 0 0 0.15 0.15 {}
+T {weak diode, L 8u: folding nodes 0.25 to 0.42 V over load and corner, so that N1, down to 0.52 V at ff_hot with no load, keeps the N1-side cascode saturated} 1040 290 0 0 0.15 0.15 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 250 0 0 {name=M12 l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 250 0 0 {name=M12 l=1u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 250 0 0 {name=l12g lab=n1}
 C {lab_pin.sym} 1220 220 0 1 {name=l12d lab=GATE}
 C {lab_pin.sym} 1220 280 0 1 {name=l12s lab=VSS}
 C {lab_pin.sym} 1220 250 0 1 {name=l12b lab=VSS}
-T {stage 2; N1 can reach VIN, so L >= 0.6u} 1240 290 0 0 0.15 0.15 {}
+T {stage 2: 4 uA at no load to 33 uA at 20 mA; 8u keeps N1 at 0.52 V or more with no load (N1-side cascode saturated at ff_hot) and below 0.95 V at 20 mA, 1.5 V; N1 can reach VIN, so L >= 0.6u} 1240 290 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 250 0 0 {name=MF1 l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 250 0 0 {name=lf1g lab=n1}
 C {lab_pin.sym} 1420 220 0 1 {name=lf1d lab=fd}
 C {lab_pin.sym} 1420 280 0 1 {name=lf1s lab=VSS}
 C {lab_pin.sym} 1420 250 0 1 {name=lf1b lab=VSS}
-T {feedforward gm: copy of stage 2, 8 uA} 1440 290 0 0 0.15 0.15 {}
+T {feedforward gm: half of stage 2} 1440 290 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 250 0 0 {name=MF4 l=2u w=24u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 250 0 0 {name=lf4g lab=ibp0}
@@ -376,15 +376,6 @@ C {lab_pin.sym} 1620 420 0 1 {name=lmbstd lab=tb}
 C {lab_pin.sym} 1620 450 0 1 {name=lmbstb lab=VSS}
 T {power-down: booster sources held low} 1640 490 0 0 0.15 0.15 {}
 
-C {sg13g2_pr/rppd.sym} 2000 -100 0 0 {name=RD1 w=0.5e-6 l=292e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2000 -130 0 0 {name=lrd1p lab=tail}
-C {lab_pin.sym} 2000 -70 0 0 {name=lrd1m lab=t1}
-T {150k degeneration: gm1 near 5 uS} 2020 -60 0 0 0.15 0.15 {}
-
-C {sg13g2_pr/rppd.sym} 2100 -100 0 0 {name=RD2 w=0.5e-6 l=292e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2100 -130 0 0 {name=lrd2p lab=tail}
-C {lab_pin.sym} 2100 -70 0 0 {name=lrd2m lab=t2}
-T {as RD1} 2120 -60 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/cap_cmim.sym} 2200 -100 0 0 {name=CM model=cap_cmim w=27.1e-6 l=27.1e-6 m=36 spiceprefix=X}
 C {lab_pin.sym} 2200 -130 0 0 {name=lcm1a lab=f1}
@@ -424,6 +415,92 @@ C {lab_pin.sym} 2620 570 0 1 {name=lmrs2d lab=rr2}
 C {lab_pin.sym} 2620 630 0 1 {name=lmrs2s lab=VSS}
 C {lab_pin.sym} 2620 600 0 1 {name=lmrs2b lab=VSS}
 T {as MRS1} 2640 640 0 0 0.15 0.15 {}
+
+T {LOAD TRACKING} 2960 -520 0 0 0.3 0.3 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -400 0 0 {name=MSC l=2u w=12u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2980 -400 0 0 {name=lmscg lab=ibn0}
+C {lab_pin.sym} 3020 -430 0 1 {name=lmscs lab=VIN}
+C {lab_pin.sym} 3020 -370 0 1 {name=lmscd lab=sen}
+C {lab_pin.sym} 3020 -400 0 1 {name=lmscb lab=VIN}
+T {sense ceiling 6 uA, six pin-diode units: in triode below it; caps the sense where gmin stepping holds GATE low, so the operating point converges without the transient fallback} 3040 -360 0 0 0.15 0.15 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -250 0 0 {name=MSEN l=0.5u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3180 -250 0 0 {name=lmseng lab=GATE}
+C {lab_pin.sym} 3220 -280 0 1 {name=lmsens lab=sen}
+C {lab_pin.sym} 3220 -220 0 1 {name=lmsend lab=trk}
+C {lab_pin.sym} 3220 -250 0 1 {name=lmsenb lab=VIN}
+T {sense copy of the pass device, 1/1000 (3u of 3000u, same L): 22 nA at no load, 0.83 uA at 1 mA, compressed by the ceiling to 2.8 uA at 5 mA and 5.7 uA at 20 mA (tt)} 3240 -210 0 0 0.15 0.15 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 100 0 0 {name=MTD l=20u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2980 100 0 0 {name=lmtdg lab=trk}
+C {lab_pin.sym} 3020 70 0 1 {name=lmtdd lab=trk}
+C {lab_pin.sym} 3020 130 0 1 {name=lmtds lab=VSS}
+C {lab_pin.sym} 3020 100 0 1 {name=lmtdb lab=VSS}
+T {tracking diode, long for matching of its copies} 3040 140 0 0 0.15 0.15 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 100 0 0 {name=MTF1 l=20u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3180 100 0 0 {name=lmtf1g lab=trk}
+C {lab_pin.sym} 3220 70 0 1 {name=lmtf1d lab=f1}
+C {lab_pin.sym} 3220 130 0 1 {name=lmtf1s lab=VSS}
+C {lab_pin.sym} 3220 100 0 1 {name=lmtf1b lab=VSS}
+T {x2 into the N1-side folding sink: folding current 1.4 uA at no load, 3.0 uA at 1 mA, 11.5 uA at 20 mA (tt), so gma (35 to 160 uS) tracks gmPT and the crossover beta gm1 gmPT/(gma CL) stays below the stage-2 pair; 400 um2 for matching} 3240 140 0 0 0.15 0.15 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 3400 100 0 0 {name=MTF2 l=20u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3380 100 0 0 {name=lmtf2g lab=trk}
+C {lab_pin.sym} 3420 70 0 1 {name=lmtf2d lab=f2}
+C {lab_pin.sym} 3420 130 0 1 {name=lmtf2s lab=VSS}
+C {lab_pin.sym} 3420 100 0 1 {name=lmtf2b lab=VSS}
+T {as MTF1, diode side: the pair of copies is common mode} 3440 140 0 0 0.15 0.15 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 100 0 0 {name=MTS l=20u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3580 100 0 0 {name=lmtsg lab=trk}
+C {lab_pin.sym} 3620 70 0 1 {name=lmtsd lab=tp}
+C {lab_pin.sym} 3620 130 0 1 {name=lmtss lab=VSS}
+C {lab_pin.sym} 3620 100 0 1 {name=lmtsb lab=VSS}
+T {x1 to the stage-2 mirror} 3640 140 0 0 0.15 0.15 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 3400 -400 0 0 {name=MTP1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3380 -400 0 0 {name=lmtp1g lab=tp}
+C {lab_pin.sym} 3420 -430 0 1 {name=lmtp1s lab=VIN}
+C {lab_pin.sym} 3420 -370 0 1 {name=lmtp1d lab=tp}
+C {lab_pin.sym} 3420 -400 0 1 {name=lmtp1b lab=VIN}
+T {stage-2 tracking mirror input} 3440 -360 0 0 0.15 0.15 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 3600 -400 0 0 {name=MTP2 l=0.5u w=10u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3580 -400 0 0 {name=lmtp2g lab=tp}
+C {lab_pin.sym} 3620 -430 0 1 {name=lmtp2s lab=VIN}
+C {lab_pin.sym} 3620 -370 0 1 {name=lmtp2d lab=GATE}
+C {lab_pin.sym} 3620 -400 0 1 {name=lmtp2b lab=VIN}
+T {x5: stage 2 at 4 uA at no load, 8 uA at 1 mA, 33 uA at 20 mA (tt), so gm2 (40 to 220 uS) and the stage-2 pair follow the pass device's C2; x10 left N1 above the 1.5 V headroom at 20 mA} 3640 -360 0 0 0.15 0.15 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 450 0 0 {name=MSTK l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2980 450 0 0 {name=lmstkg lab=pd}
+C {lab_pin.sym} 3020 420 0 1 {name=lmstkd lab=trk}
+C {lab_pin.sym} 3020 480 0 1 {name=lmstks lab=VSS}
+C {lab_pin.sym} 3020 450 0 1 {name=lmstkb lab=VSS}
+T {power-down: tracking copies off} 3040 490 0 0 0.15 0.15 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 450 0 0 {name=MSTP l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3180 450 0 0 {name=lmstpg lab=pdb}
+C {lab_pin.sym} 3220 420 0 1 {name=lmstps lab=VIN}
+C {lab_pin.sym} 3220 480 0 1 {name=lmstpd lab=tp}
+C {lab_pin.sym} 3220 450 0 1 {name=lmstpb lab=VIN}
+T {power-down: stage-2 tracking off} 3240 490 0 0 0.15 0.15 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 600 0 0 {name=MCL1 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2780 600 0 0 {name=lmcl1g lab=rr}
+C {lab_pin.sym} 2820 570 0 1 {name=lmcl1d lab=rr}
+C {lab_pin.sym} 2820 630 0 1 {name=lmcl1s lab=VSS}
+C {lab_pin.sym} 2820 600 0 1 {name=lmcl1b lab=VSS}
+T {clamp near 0.6 V: a fast input ramp lifts Cr's plate, MCR1 turns off and f2 loses its 2 uA for 24 us (32 mV of offset at 30 us); off at the 0.26 V rest} 2840 640 0 0 0.15 0.15 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 600 0 0 {name=MCL2 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2980 600 0 0 {name=lmcl2g lab=rr2}
+C {lab_pin.sym} 3020 570 0 1 {name=lmcl2d lab=rr2}
+C {lab_pin.sym} 3020 630 0 1 {name=lmcl2s lab=VSS}
+C {lab_pin.sym} 3020 600 0 1 {name=lmcl2b lab=VSS}
+T {as MCL1 on the replica, so that its leakage matches} 3040 640 0 0 0.15 0.15 {}
 
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=VSS}

@@ -167,8 +167,9 @@ AREA_SINK = 192e-12
 AREA_MIRROR = 200e-12
 
 DESIGN_KEYS = ("tail", "fold", "fold_ratio", "stage", "stage_ratio", "ff", "ff_ratio", "cm", "cown", "cff",
-               "sink", "track_area", "fast_gm", "fast_cc", "fast_cg", "fast_rg", "aux_g", "aux_pole")
-DESIGN_DEFAULTS = {"ff_ratio": 0.0, "sink": 12e-6, "track_area": AREA_SINK,
+               "sink", "track_area", "track_max", "fast_gm", "fast_cc", "fast_cg", "fast_rg", "aux_g", "aux_pole")
+# track_max: the pass current above which the sense copy sits at its ceiling and the tracked parts stop growing
+DESIGN_DEFAULTS = {"ff_ratio": 0.0, "sink": 12e-6, "track_area": AREA_SINK, "track_max": 1.0,
                    "fast_gm": 0.0, "fast_cc": 0.0, "fast_cg": 1e-12, "fast_rg": 1e6,
                    "aux_g": 0.0, "aux_pole": 20e6}
 
@@ -185,7 +186,7 @@ def design(**values):
     for key, value in full.items():
         if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
             raise TableError(f"design parameter {key} = {value} is out of range")
-    for key in ("tail", "cm", "track_area", "aux_pole"):
+    for key in ("tail", "cm", "track_area", "track_max", "aux_pole"):
         if full[key] <= 0:
             raise TableError(f"design parameter {key} must be positive")
     return full
@@ -214,13 +215,16 @@ def currents(d, iload, res):
     divider = VOUT / (2 * R_HALF * res)
     # the feedforward sources its current into VOUT, so the pass device carries that much less
     ipass = (iload + divider + d["sink"] - d["ff"]) / (1 + d["ff_ratio"])
+    if ipass > d["track_max"]:
+        ipass = iload + divider + d["sink"] - d["ff"] - d["ff_ratio"] * d["track_max"]
     if ipass <= 0:
         raise TableError(f"no pass current at {iload} A: the feedforward outruns divider and sink")
+    sensed = min(ipass, d["track_max"])
     return {
         "pass": ipass,
-        "fold": d["fold"] + d["fold_ratio"] * ipass,
-        "stage": d["stage"] + d["stage_ratio"] * ipass,
-        "ff": d["ff"] + d["ff_ratio"] * ipass,
+        "fold": d["fold"] + d["fold_ratio"] * sensed,
+        "stage": d["stage"] + d["stage_ratio"] * sensed,
+        "ff": d["ff"] + d["ff_ratio"] * sensed,
         "half": d["tail"] / 2,
     }
 
@@ -245,7 +249,10 @@ def small_signal(d, dev, corner, iload, cload):
         "gm2": at("stage", "gm", i["stage"]),
         "gmf": at("stage", "gm", i["ff"]) if i["ff"] > 0 else 0.0,
         "g1": g1,
-        "g2": at("stage", "gds", i["stage"]) + at("mirror", "gds", i["stage"]),
+        # a pull-up that tracks the pass current is a conductance stage_ratio x gmPT at GATE, until the sense
+        # copy reaches its ceiling
+        "g2": (at("stage", "gds", i["stage"]) + at("mirror", "gds", i["stage"])
+               + (d["stage_ratio"] * at("pass", "gm", i["pass"]) if i["pass"] < d["track_max"] else 0.0)),
         "cx": at("sink", "cdd", sink) + at("casc", "css", i["fold"]) + at("lvp", "cdd", i["half"]) + WIRE_X,
         "c1": (at("stage", "cgg", i["stage"]) + (at("stage", "cgg", i["ff"]) if i["ff"] > 0 else 0.0)
                + at("casc", "cdd", i["fold"]) + at("mirror", "cdd", i["fold"]) + WIRE_N1),
@@ -376,7 +383,7 @@ def constraints(d, dev, corner):
     res, cap = CORNER_PASSIVES[corner]
     accurate = currents(d, ACCURACY_LOAD, res)
     fixed_sink = d["fold"] + accurate["half"]
-    track = d["fold_ratio"] * accurate["pass"]
+    track = d["fold_ratio"] * min(accurate["pass"], d["track_max"])
 
     def gm(kind, current):
         return interpolate(dev[corner][kind], "gm", current, f"{corner} {kind} gm") if current > 0 else 0.0
@@ -544,6 +551,8 @@ def describe(d):
             f"{tracked('fold', 'fold_ratio')} each, stage 2 {tracked('stage', 'stage_ratio')}, feedforward "
             f"{tracked('ff', 'ff_ratio')}, Cown {d['cown'] * 1e12:.3g} pF, Cff {d['cff'] * 1e12:.3g} pF, "
             f"minimum-load sink {d['sink'] * 1e6:.3g} uA, tracking devices {d['track_area'] * 1e12:.4g} um2 a branch")
+    if d["track_max"] < 1.0:
+        text += f", tracking held from {d['track_max'] * 1e3:.3g} mA of pass current"
     if d["fast_gm"]:
         text += (f", fast path {d['fast_gm'] * 1e6:g} uS from {d['fast_cc'] * 1e12:g} pF onto "
                  f"{d['fast_cg'] * 1e12:g} pF and {d['fast_rg'] / 1e3:g} kOhm")

@@ -363,3 +363,25 @@ schematic"), at tt on the schematic. None of these versions is in cells/ea.sch.
   to 1.67 V, but the loop then starts from a GATE at VIN with its target already at 1.2 V, and enable
   at ss_cold took 26.5 us against 18.65 us. The hold needs a lower threshold, or has to let go as the
   bias starts.
+- **A wide stage-2 device leaves the N1-side cascode in triode.** With the undegenerated pair and load
+  tracking, M12 widened to 16 um for its 60 uA at 20 mA rests near 2 uA at no load, and its gate, N1,
+  sat at 0.48 V at ff_hot against 0.47 V on f1: the cascode had 15 mV across it, gma fell to a third and
+  the loop at 0 and 0.1 mA had -44 to -102 degrees (loop, ff_hot, schematic). Fix: M12 at 8 um, its
+  tracking cut from x10 to x5 of the sense current so that N1 still fits at 1.5 V and 20 mA, and MCN
+  shortened from 14 to 8 um, which lowers the folding nodes by about 0.1 V (N1 - f1 at least 0.12 V).
+- **The N1 start-up pull-down breaks gmin stepping once stage 2 tracks the load.** Attempt 10's 0.14 uA
+  pull-down on N1 matched by an f2 sink let no operating point converge at ff_hot (3.3 V) at 0.1, 1 and
+  20 mA. Without it, and with the sense ceiling at 6 rather than 8 uA, every loop point at tt, ss_hot
+  and ff_hot converged by dynamic gmin stepping; the stage-2 tracking pull-up releases GATE in the
+  state that the pull-down was there for. The convergence still rests on a small margin: a tracking
+  diode of W/L 1 or 2 in place of 0.5, or a 4 uA tail, each lost it at some loop points.
+- **Cr's plate lifted by a fast input ramp.** In the 10 us power-up the ripple capacitor's 7 uA of
+  displacement current exceeds its 2 uA sink, MCR1 turns off and the plate rises to 1.7 V; for the 24 us
+  that the sink takes to bring it back, f2 misses 2 uA, which the undegenerated pair (gm1 65 uS) reads
+  as 32 mV at FB: VOUT sat at 1.135 V 20 us after the ramp (power_up_fast 5.4%, tt, no load). Fix: a
+  diode-connected NMOS clamp on the plate (off at its 0.26 V rest), and its twin on the replica node.
+- **Tracking copies near triode at 20 mA put an offset into the loop.** At 20 mA the copies carry
+  12 uA with 0.27 to 0.31 V across them; the N1-side and diode-side cascodes, at 0.8 and 2.5 V of drain,
+  leave f1 13 mV below f2 (ff_hot, 3.3 V), and the copies differ by 0.2 uA: VSNS 1.207 V, 0.6% high.
+  Open: copies of W/L 6 from a W/L 2 diode cut it to 0.25% in a scratch operating-point deck, but the
+  operating point at tt was then lost at 0 to 5 mA.
