@@ -42,7 +42,7 @@ build/.xschem:
 
 # LAYOUT
 # layout/ea.py draws the error amplifier in Magic from the kit's generators: transistors, capacitor
-# arrays, resistors and wiring, with KLayout adding the resistors' EXTBlock. GDS is built, never committed.
+# arrays and wiring. GDS is built, never committed.
 KLAYOUT_PYTHON = $${PYTHON_EXE:?PYTHON_EXE names the Python with the klayout module}
 
 layout: build/layout/ea.gds

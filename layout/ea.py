@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
 # Places the error amplifier ea in Magic from the kit's device generators and writes build/layout/ea.gds:
-# the transistors in five rows below, Cm, Cr and the input pair's resistors above them, joined by Metal3
-# tracks and Metal4 trunks. Run with the Python that has the klayout module ($PYTHON_EXE), which adds the
-# EXTBlock layer that Magic leaves off the rppd resistors.
+# the transistors in five rows below, Cm and Cr above them, joined by Metal3 tracks and Metal4 trunks.
+# Magic writes the GDS itself; with no rppd left, KLayout has no layer to add.
 import json
 import os
 import re
@@ -45,6 +44,16 @@ def plain(name, kind, w_total, l, fingers, drain, gate, source, body):
     device(name, kind, w_total / fingers, l, columns, [gate] * fingers, body)
 
 
+def abba(a, b, common):
+    """Columns of two 2-finger devices in A B B A finger order: A's drain in the two end columns, B's in
+    the middle one, the sources between. No end dummies: a dummy shares A's drain column, so LVS
+    drops it only with its gate and other column on A's drain too, and then its gate loads that drain
+    (528 um2 of off gate on f1 for the sinks and the tracking copies, near 1 pF by hand); with its
+    gate on the common net LVS
+    counts it as a device."""
+    return [a, common, b, common, a]
+
+
 def paired(pattern, a, b, common):
     """Columns of an interdigitated pair whose fingers share the common column two by two."""
     columns = [common]
@@ -53,19 +62,25 @@ def paired(pattern, a, b, common):
     return columns
 
 
-# Input pair, common-centroid: t1 islands hold FB's device, t2 islands VREF's and SS's, each with a
-# dummy finger at both ends. The four islands sit A B over B A.
+# Input pair, common-centroid and undegenerated: the a islands hold FB's device, the b islands VREF's
+# and SS's, sources and wells on tail, each with a dummy finger at both ends. The four islands sit
+# A B over B A.
 for island in ("a1", "a2"):
-    device(f"pair_{island}", "lvp", 5, 1, ["t1", "t1", "f1", "t1", "t1"], ["t1", "FB", "FB", "t1"], "t1")
+    device(f"pair_{island}", "lvp", 5, 1, ["tail", "tail", "f1", "tail", "tail"],
+           ["tail", "FB", "FB", "tail"], "tail")
 for island in ("b1", "b2"):
-    device(f"pair_{island}", "lvp", 5, 1, ["t2", "t2", "f2", "t2", "f2", "t2", "t2"],
-           ["t2", "VREF", "SS", "SS", "VREF", "t2"], "t2")
+    device(f"pair_{island}", "lvp", 5, 1, ["tail", "tail", "f2", "tail", "f2", "tail", "tail"],
+           ["tail", "VREF", "SS", "SS", "VREF", "tail"], "tail")
 device("booster_pair", "lvp", 5, 1, ["tb", "tb", "xb1", "tb", "xb2", "tb", "xb2", "tb", "tb"],
        ["tb", "FB", "FB", "VREF", "VREF", "SS", "SS", "tb"], "tb")
 
-# Folding sinks, interdigitated A B B A with a dummy at each end; both gates on ibp0
-sink_columns = ["VSS"] + paired("ABBAABBAABBA", "f1", "f2", "VSS") + ["VSS"]
-device("sinks", "hvn", 4, 4, sink_columns, ["VSS"] + ["ibp0"] * 24 + ["VSS"], "VSS")
+# Folding sinks M4 and M5, 2 + 2 fingers of 8/8 um in A B B A order, no end dummies (abba); both
+# gates on ibp0
+device("sinks", "hvn", 8, 8, abba("f1", "f2", "VSS"), ["ibp0"] * 4, "VSS")
+
+# Tracking copies MTF1 and MTF2, 2 + 2 fingers of 10/20 um in A B B A order likewise, gates on trk;
+# their diode MTD sits beside them, and the stage-2 copy MTS in the row below
+device("copies", "hvn", 10, 20, abba("f1", "f2", "VSS"), ["trk"] * 4, "VSS")
 
 # Load mirror, interdigitated likewise; dummies off at VIN
 load_columns = ["VIN"] + paired("ABBAABBAABBAABBA", "p1", "p2", "VIN") + ["VIN"]
@@ -74,10 +89,10 @@ device("load", "hvp", 2, 2, load_columns, ["VIN"] + ["nd"] * 32 + ["VIN"], "VIN"
 # hv PMOS, bulk VIN
 plain("MPB0", "hvp", 2, 2, 1, "ibn0", "ibn0", "VIN", "VIN")
 plain("MPB1", "hvp", 2, 2, 1, "ibn1", "ibn1", "VIN", "VIN")
-plain("MT", "hvp", 4, 2, 2, "tail", "ibn0", "VIN", "VIN")
+plain("MT", "hvp", 12, 2, 6, "tail", "ibn0", "VIN", "VIN")
 plain("MBT", "hvp", 4, 2, 2, "tb", "ibn0", "VIN", "VIN")
 plain("MCP", "hvp", 1, 6, 1, "vcp", "vcp", "VIN", "VIN")
-plain("M13", "hvp", 16, 2, 8, "GATE", "ibn0", "VIN", "VIN")
+plain("M13", "hvp", 8, 2, 4, "GATE", "ibn0", "VIN", "VIN")
 plain("MF2", "hvp", 4, 0.5, 2, "fd", "fd", "VIN", "VIN")
 plain("MF3", "hvp", 4, 0.5, 2, "VOUT", "fd", "VIN", "VIN")
 plain("MCNS", "hvp", 2, 2, 1, "vcn", "ibn1", "VIN", "VIN")
@@ -89,19 +104,25 @@ plain("MSP1", "hvp", 1, 0.5, 1, "ibn1", "pdb", "VIN", "VIN")
 plain("MSF", "hvp", 1, 0.5, 1, "fd", "pdb", "VIN", "VIN")
 plain("MBP1", "hvp", 2, 0.5, 1, "xp", "xp", "VIN", "VIN")
 plain("MBP2", "hvp", 20, 0.5, 10, "GATE", "xp", "VIN", "VIN")
+plain("MSC", "hvp", 12, 2, 6, "sen", "ibn0", "VIN", "VIN")
+plain("MSEN", "hvp", 3, 0.5, 1, "trk", "GATE", "sen", "VIN")
+plain("MTP1", "hvp", 2, 0.5, 1, "tp", "tp", "VIN", "VIN")
+plain("MTP2", "hvp", 10, 0.5, 5, "GATE", "tp", "VIN", "VIN")
+plain("MSTP", "hvp", 1, 0.5, 1, "tp", "pdb", "VIN", "VIN")
 
 # hv NMOS, bulk VSS
 plain("M6", "hvn", 16, 1, 8, "n1", "vcn", "f1", "VSS")
 plain("M7", "hvn", 16, 1, 8, "nd", "vcn", "f2", "VSS")
 plain("MNB0", "hvn", 2, 2, 1, "ibp0", "ibp0", "VSS", "VSS")
 plain("MNB1", "hvn", 2, 2, 1, "ibp1", "ibp1", "VSS", "VSS")
-plain("MCN", "hvn", 1, 14, 1, "vcn", "vcn", "VSS", "VSS")
-plain("M12", "hvn", 4, 1, 2, "GATE", "n1", "VSS", "VSS")
+plain("MCN", "hvn", 1, 8, 1, "vcn", "vcn", "VSS", "VSS")
+plain("M12", "hvn", 8, 1, 4, "GATE", "n1", "VSS", "VSS")
 plain("MF1", "hvn", 4, 1, 2, "fd", "n1", "VSS", "VSS")
 plain("MF4", "hvn", 24, 2, 12, "VOUT", "ibp0", "VSS", "VSS")
 plain("MCPS", "hvn", 2, 2, 1, "vcp", "ibp1", "VSS", "VSS")
 for switch, drain in (("MSN0", "ibp0"), ("MSN1", "ibp1"), ("MSN", "n1"), ("MST", "tail"),
-                      ("MSF1", "f1"), ("MSF2", "f2"), ("MSR1", "rr"), ("MSR2", "rr2"), ("MBST", "tb")):
+                      ("MSF1", "f1"), ("MSF2", "f2"), ("MSR1", "rr"), ("MSR2", "rr2"), ("MBST", "tb"),
+                      ("MSTK", "trk")):
     plain(switch, "hvn", 1, 0.6, 1, drain, "pd", "VSS", "VSS")
 plain("MBS1", "hvn", 3, 2, 3, "xb1", "ibp0", "VSS", "VSS")
 plain("MBS2", "hvn", 3, 2, 3, "xb2", "ibp0", "VSS", "VSS")
@@ -114,22 +135,33 @@ plain("MCR1", "hvn", 4, 1, 2, "f2", "vcn", "rr", "VSS")
 plain("MRS1", "hvn", 4, 2, 2, "rr", "ibp0", "VSS", "VSS")
 plain("MCR2", "hvn", 4, 1, 2, "f1", "vcn", "rr2", "VSS")
 plain("MRS2", "hvn", 4, 2, 2, "rr2", "ibp0", "VSS", "VSS")
+plain("MCL1", "hvn", 1, 1, 1, "rr", "rr", "VSS", "VSS")
+plain("MCL2", "hvn", 1, 1, 1, "rr2", "rr2", "VSS", "VSS")
+plain("MTD", "hvn", 10, 20, 1, "trk", "trk", "VSS", "VSS")
+plain("MTS", "hvn", 10, 20, 1, "tp", "trk", "VSS", "VSS")
 
 # ROWS, top to bottom
 ROWS = [
-    ["MPB0", "MPB1", "MCNS", "MCP", "MT", "MBT", "load", "M10", "M11", "M13", "MBP2", "MBP1",
-     "MF2", "MF3", "MSG", "MSP0", "MSP1", "MSF"],
+    ["M10", "M11", "load", "MPB0", "MPB1", "MCNS", "MCP", "MT", "MSC", "MBT", "M13", "MBP2", "MBP1",
+     "MF2", "MF3", "MSG", "MSP0", "MSP1", "MSF", "MSEN", "MTP1", "MTP2", "MSTP"],
     ["pair_a1", "pair_b1", "booster_pair"],
     ["pair_b2", "pair_a2"],
-    ["M6", "M7", "sinks", "MCR1", "MCR2", "MRS1", "MRS2", "MF4"],
-    ["MNB0", "MNB1", "MCN", "MCPS", "M12", "MF1", "MBS1", "MBS2", "MBD1", "MBD2", "MBO1", "MBO2",
-     "MBO3", "MSN0", "MSN1", "MSN", "MST", "MSF1", "MSF2", "MSR1", "MSR2", "MBST"],
+    ["M6", "M7", "sinks", "copies", "MTD", "MCR1", "MCR2", "MRS1", "MRS2"],
+    ["M12", "MF1", "MSN", "MSF1", "MSF2", "MBO2", "MBO1", "MNB0", "MNB1", "MCN", "MCPS", "MBS1", "MBS2",
+     "MBD1", "MBD2", "MBO3", "MCL1", "MCL2", "MSN0", "MSN1", "MST", "MSR1", "MSR2", "MBST", "MSTK",
+     "MTS", "MF4"],
 ]
 
 # The booster's two sides swing rail to rail as it switches. Beside each other or beside a bias or
 # input net they set the loop ringing at 0.1 mA (doc/failures.md): each of their tracks runs between
 # two VSS tracks, at one end of its channel, and their trunks take the two ends of the trunk set.
 SHIELDED = ("xb1", "xb2")
+
+# The folding nodes and stage 2's input are the loop's high-impedance nodes. With their trunks at the
+# right, their tracks crossed every channel's width, and the wiring's coupling (n1 about 180 fF, f1
+# 470 fF) turned the 1 mA loop with no load capacitance unstable (doc/failures.md). Their devices sit
+# at the left end of each row and their trunks at the left edge, so that their tracks stay short.
+LEFT_TRUNKED = ("f1", "f2", "n1", "nd")
 
 
 PORTS = ["VIN", "VSS", "VREF", "FB", "SS", "GATE", "VOUT", "pd", "pdb", "ibn0", "ibn1", "ibp0", "ibp1"]
@@ -202,14 +234,11 @@ def read_cell(cell):
 # Cm and Cr as 6 x 6 arrays of 27.1 um cap_cmim: 36 units give 39.8 pF in the kit's model (1.5 fF/um2
 # and 0.19 fF/um give 40.4 pF by hand), the 40 pF of the schematic. Bottom plates (Metal5) sit on the
 # quiet side, GATE for Cm and VIN for Cr, so that the substrate's capacitance loads driven nets and not
-# f1 or rr. RD1 and RD2 are two straight 292 um rppd strips (no bends, so the schematic's l holds)
-# between two dummy strips on the guard ring (VSS). Each net leaves on Metal3 at the bottom edge.
+# f1 or rr. Each net leaves on Metal3 at the bottom edge.
 CAP_UNIT = 27.1
 CAP_N = 6
 CAP_PITCH = CAP_UNIT + 2 * 0.6 + 0.6
 CAP_HALF_X, CAP_HALF_Y = CAP_N * CAP_PITCH / 2 - 0.3, CAP_N * CAP_PITCH / 2  # tabs reach 0.3 past the plates
-RES_L = 292.0
-RES_HALF_X, RES_HALF_Y = 2.74, RES_L / 2 + 1.45  # rppd nx 4 about its centre (its p-well)
 
 
 def passives():
@@ -253,46 +282,8 @@ def passives():
 
     xc, yr = 9.0, 9.0  # Cr lower left
     ym = yr + 2 * CAP_HALF_Y + 9.0  # Cm lower left: its bars run down the left side past Cr
-    rx, ry = xc + 2 * CAP_HALF_X + 9.2, 6.0 + RES_HALF_Y  # resistor centre
     capacitor("cr", xc, yr, "VIN", "rr", xc + 28.0, xc + 62.0)
     capacitor("cm", xc, ym, "GATE", "f1", 1.5, 5.5, bottom_from=1.5, top_from=5.5)
-
-    # Strips 0 and 3 are dummies on the guard ring (VSS); 1 is RD1 (tail to t1), 2 is RD2 (tail to t2)
-    place("rd", "rppd", f"w 0.5 l {RES_L} nx 4 bar 0 guard 1 vias 0", rx - RES_HALF_X, ry - RES_HALF_Y)
-    head = RES_L / 2 + 0.095, RES_L / 2 + 0.385  # end pads' Metal1, y about the centre
-    for s in (-1, 1):
-        lo, hi = ry + s * head[0], ry + s * head[1]
-        paint("m1", rx - 2.36, min(lo, hi), rx - 1.24, max(lo, hi))
-        paint("m1", rx + 1.24, min(lo, hi), rx + 2.36, max(lo, hi))
-    top_lo, top_hi = ry + head[0], ry + head[1]
-    bot_lo, bot_hi = ry - head[1], ry - head[0]
-    # tail: both upper ends, out over the ring on Metal2, down on Metal3 at the right
-    paint("m1", rx - 0.72, top_lo, rx + 0.72, top_hi)
-    paint("via1", rx - 0.18, top_lo + 0.005, rx + 0.18, top_hi - 0.005)
-    paint("m2", rx - 0.18, top_lo, rx + 0.18, ry + RES_HALF_Y + 1.5)
-    paint("m2", rx - 0.18, ry + RES_HALF_Y + 1.0, rx + 7.7, ry + RES_HALF_Y + 1.5)
-    paint("m2", rx + 5.8, ry + RES_HALF_Y + 0.5, rx + 7.7, ry + RES_HALF_Y + 2.0)
-    paint("m3", rx + 5.8, ry + RES_HALF_Y + 0.5, rx + 7.7, ry + RES_HALF_Y + 2.0)
-    paint("via2", rx + 6.25, ry + RES_HALF_Y + 0.75, rx + 7.25, ry + RES_HALF_Y + 1.75)
-    pin("tail", rx + 6.0, rx + 7.5, ry + RES_HALF_Y + 1.0)
-    # t1, t2: lower ends, out under the ring on Metal2
-    for net, s in (("t1", -1), ("t2", 1)):
-        a, b = sorted((rx + s * 0.31, rx + s * 0.67))
-        paint("via1", a, bot_lo + 0.005, b, bot_hi - 0.005)
-        paint("m2", a, ry - RES_HALF_Y - 1.5, b, bot_hi)
-        paint("m2", min(a, rx + s * 3.0), ry - RES_HALF_Y - 1.5, max(b, rx + s * 3.0), ry - RES_HALF_Y - 1.0)
-        px = rx + s * 3.75
-        paint("m2", px - 0.95, ry - RES_HALF_Y - 2.0, px + 0.95, ry - RES_HALF_Y - 0.5)
-        paint("m3", px - 0.95, ry - RES_HALF_Y - 2.0, px + 0.95, ry - RES_HALF_Y - 0.5)
-        paint("via2", px - 0.5, ry - RES_HALF_Y - 1.75, px + 0.5, ry - RES_HALF_Y - 0.75)
-        pin(net, px - 0.75, px + 0.75, ry - RES_HALF_Y - 1.0)
-    # VSS: from the ring's left side
-    paint("m1", rx - 7.0, ry - 120.0, rx - 2.2, ry - 118.0)
-    paint("m2", rx - 9.0, ry - 120.0, rx - 5.0, ry - 118.0)
-    paint("via1", rx - 6.5, ry - 119.5, rx - 5.5, ry - 118.5)
-    paint("m3", rx - 9.0, ry - 120.0, rx - 7.0, ry - 118.0)
-    paint("via2", rx - 8.5, ry - 119.5, rx - 7.5, ry - 118.5)
-    pin("VSS", rx - 8.5, rx - 7.0, ry - 119.0)
 
     (OUT / "ea_passives.mag").unlink(missing_ok=True)  # load would add to an old drawing
     log = magic("\n".join(["load ea_passives -silent", *tcl, "select top cell",
@@ -439,19 +430,20 @@ def build():
     for channel in channels:
         for net in channel.nets:
             count[net] = count.get(net, 0) + 1
-    trunked = [net for net in count if (count[net] > 1 or net in PORTS) and net not in SHIELDED]
+    trunked = [net for net in count if (count[net] > 1 or net in PORTS)
+               and net not in SHIELDED and net not in LEFT_TRUNKED]
     trunked.remove("VSS")
     trunked.remove("VIN")
     trunked = [SHIELDED[0], "VSS"] + trunked + ["VIN", SHIELDED[1]]
     trunk_x = {net: right + 2 + TRUNK_PITCH * k for k, net in enumerate(trunked)}
+    trunk_x.update({net: -1.0 - TRUNK_PITCH * k for k, net in enumerate(LEFT_TRUNKED)})
     spans = {}
     for channel in channels:
         for net in channel.nets:
-            xs = channel.reach[net]
-            end = trunk_x.get(net, max(xs))
-            top.horizontal("metal3", channel.y[net], min(xs) - STRIP / 2, end + STRIP / 2)
+            xs = channel.reach[net] + ([trunk_x[net]] if net in trunk_x else [])
+            top.horizontal("metal3", channel.y[net], min(xs) - STRIP / 2, max(xs) + STRIP / 2)
             if net in trunk_x:
-                top.via("via3", end, channel.y[net])
+                top.via("via3", trunk_x[net], channel.y[net])
                 spans.setdefault(net, []).append(channel.y[net])
         for y, noisy in channel.shields:
             end = max(trunk_x[noisy], trunk_x["VSS"]) + 0.5
@@ -470,15 +462,7 @@ def build():
     magic("load ea\nselect top cell\nexpand\ngds write ea_magic.gds", "ea_gds")
     if not (OUT / "ea_magic.gds").exists():
         sys.exit("ea.py: Magic wrote no GDS; see " + str(OUT / "ea_gds.log"))
-    # EXTBlock (111/0) over every rppd body (PolyRes, 128/0), which Magic does not write
-    import klayout.db as db
-    layout = db.Layout()
-    layout.read(str(OUT / "ea_magic.gds"))
-    cell = layout.cell("ea")
-    bodies = db.Region(cell.begin_shapes_rec(layout.layer(128, 0))).merged()
-    assert not bodies.is_empty(), "no rppd body in the drawing"
-    cell.shapes(layout.layer(111, 0)).insert(bodies)
-    layout.write(str(OUT / "ea.gds"))
+    (OUT / "ea_magic.gds").rename(OUT / "ea.gds")
     json.dump({"trunks": trunk_x}, open(OUT / "ea.json", "w"), indent=1)
 
 

@@ -91,15 +91,15 @@ transient fallback, and the row is open.
 
 ![ea as drawn by layout/ea.py](doc/ea_layout.png)
 
-layout/ea.py places ea's 56 transistors from the kit's Magic generators in five rows (the input pair a
-common-centroid cross-quad with dummies; the folding sinks and the load mirror interdigitated A B B A
-with dummies; a substrate or well tie strip on every row), Cm and Cr above them as cap_cmim arrays
-with their bottom plates on the driven side, and the input pair's two rppd resistors between dummy
-strips. doc/design.md ("Layout of the error amplifier") gives the details.
+layout/ea.py places ea's 68 transistors from the kit's Magic generators in five rows (the input pair a
+common-centroid cross-quad with dummies; the load mirror interdigitated A B B A with dummies; the
+folding sinks and the tracking copies A B B A finger by finger, beside the tracking diode; a substrate
+or well tie strip on every row), and Cm and Cr above them as cap_cmim arrays with their bottom plates
+on the driven side. doc/design.md ("Layout of the error amplifier") gives the details.
 
 | Part | Size | Area | Source |
 |---|---|---|---|
-| ea, whole cell | 285 x 485 um | 138,041 um2 | signoff run signoff/ea.toml, figure ea.area_um2 (drawn) |
+| ea, whole cell | 331 x 501 um | 165,934 um2 | signoff run signoff/ea.toml, figure ea.area_um2 (drawn) |
 | Cm, GATE to f1 | 36 cap_cmim of 27.1 x 27.1 um, 39.8 pF in the kit's model | 734 um2 of plate each, 26,440 um2 in all; the array 173 x 173 um | layout/ea.py, drawn |
 | Cr, VIN to rr | as Cm | as Cm | layout/ea.py, drawn |
 

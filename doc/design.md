@@ -264,7 +264,7 @@ kind (1196 mV, GATE slew 0.69 V/us down, 0.42 up: no fast path yet). The grid mo
 (tools/looptable.py --grid ... --set, with the sense ceiling as track_max and the tracked pull-up's conductance at GATE) gives 45.8 to 46.8 deg worst case at its
 four corners without Cff, but -34 to -49 deg with the divider's 20 pF Cff, where the transistors hold: the
 model's Cff path at high frequency does not match the schematic and is open. The layout (layout/ea.py)
-still draws the first circuit, so the extracted runs that sign off do not see this cell yet.
+draws this cell ("Layout of the error amplifier").
 
 A start-up hold was also tried on the landed ea: a PMOS from VIN to GATE and an NMOS from N1 to VSS,
 on until SS passes an hv NMOS threshold, with bias-fed inverters and no static current in power-down.
@@ -541,30 +541,79 @@ fingers; in a scratch copy, with a stand-in of the model whose own checks pass, 
 ## Layout of the error amplifier
 
 One script, layout/ea.py (`make layout`), draws ea from the kit's Magic generators and writes
-build/layout/ea.gds; KLayout adds the EXTBlock layer over the rppd bodies, which Magic leaves off.
+build/layout/ea.gds. With the input pair's rppd resistors gone it has no layer to add, and Magic's GDS
+is the cell's.
 
 - Transistors in five rows: hv PMOS, two rows of input-pair wells, and two hv NMOS rows. The input
-  pair is a cross-quad of four wells (FB's device in the t1 wells, VREF's and SS's in the t2 wells,
-  A B over B A) with a dummy finger at each end of every well. The folding sinks share one device in
-  A B B A order with end dummies, and so does the PMOS load mirror. Each diffusion column and gate
-  runs on Metal2 to its net's Metal3 track in the channel above or below its row, and Metal4 trunks
-  at the right join the tracks and carry the ports. A tap strip over each row, and one in each
-  input-pair well, ties the substrate and wells; no N+ diffusion outside a well is more than one row
-  (under 20 um) from a substrate tie, and the kit's LU.b rule ran clean on it.
+  pair is a cross-quad of four wells (FB's device in the a wells, VREF's and SS's in the b wells,
+  A B over B A) with a dummy finger at each end of every well; the pair is undegenerated, so its
+  sources and wells are all on tail. The PMOS load mirror shares one device in A B B A order with end
+  dummies. Each diffusion column and gate runs on Metal2 to its net's Metal3 track in the channel
+  above or below its row, and Metal4 trunks at the right join the tracks and carry the ports. The
+  loop's high-impedance nodes f1, f2, n1 and nd have their trunks at the left edge instead, and their
+  devices (M10, M11, M6, M7, the sinks, the tracking copies, M12, MF1 and their power-down switches)
+  sit at the left end of each row, so that their tracks stay short (below). A tap
+  strip over each row, and one in each input-pair well, ties the substrate and wells; no N+ diffusion
+  outside a well is more than one row (under 20 um) from a substrate tie, and the kit's LU.b rule ran
+  clean on it.
+- The folding sinks M4 and M5 (2 + 2 fingers of 8/8 um) share one device, A B B A finger by finger:
+  f1 in the two end columns, f2 in the middle one, VSS between. The tracking copies MTF1 and MTF2
+  (2 + 2 fingers of 10/20 um) are drawn the same way, with their diode MTD beside them in the same
+  row; the stage-2 copy MTS, MF4 and the rest of the tracking (MSC beside the tail MT, MSEN, MTP1,
+  MTP2, MSTK, MSTP) and Cr's clamps MCL1 and MCL2 sit in the other rows. These two devices have no
+  end dummies: a dummy beside f1's end column is dropped by LVS only when its gate is on f1 too, and
+  that gate would put 528 um2 of off gate on f1 alone, near 1 pF by hand (doc/failures.md, "Layout
+  of ea").
 - Cm and Cr above the rows, as 6 by 6 arrays of 27.1 um cap_cmim units (39.8 pF each in the kit's
   model; 734 um2 of plate a unit, 26,440 um2 an array), bottom plates on GATE and VIN, the driven sides. The
   kit's Magic generator stops at 30 um a side, so the schematic moved from four 81.65 um units to
   36 units of 27.1 um, with the top plate first as LVS reads it.
-- RD1 and RD2 as two straight 292 um rppd strips between dummy strips on VSS, in one guard ring.
 - The booster's two sides, xb1 and xb2, swing rail to rail. Their tracks each run between two VSS
   tracks at one end of a channel, and their trunks take the two ends of the trunk set
   (doc/failures.md, "Layout of ea").
 
-ea measures 285 by 485 um, 138,041 um2 (signoff run signoff/ea.toml, figure ea.area_um2). In that
-run DRC in the kit's KLayout deck had zero errors and netgen matched the layout to build/ea.spice.
-Its DRC report (build/signoff/ea/drc/) lists the rules that ran: LU.b, the wide-line spacing rules
-M1.e, M1.f, M2.e to M5.f and TopMetal2's TM2.bR, with TM1.a, TM1.b, TM2.a and TM2.b. The extracted
-netlist (capacitance only) is what every bench of signoff/notavo.toml simulates for ea.
+ea measures 331 by 501 um, 166,009 um2 (`signoff run signoff/ea.toml --only lvs,drc`, figure
+ea.area_um2), against 285 by 485 um and 138,041 um2 for the degenerated cell. The rppd strips are
+gone, but the tracking copies are long (L 20 um: the copies' device is 122 um wide, MTD and MTS 21 um
+each) and the hv PMOS row, now 23 devices, sets the width at 297 um; the capacitor arrays are 183 um
+wide, so a band of about 150 by 365 um beside them is empty. In that run DRC in the kit's KLayout deck
+had zero errors and netgen matched the layout to build/ea.spice. Its DRC report
+(build/signoff/ea/drc/) lists the rules that ran: LU.b, the wide-line spacing rules M1.e, M1.f, M2.e
+to M5.f and TopMetal2's TM2.bR, with TM1.a, TM1.b, TM2.a and TM2.b. The extracted netlist (capacitance
+only) is what every bench of signoff/notavo.toml simulates for ea.
+
+With every trunk at the right, the first drawing of this cell left 184 fF of wiring on n1 (35 fF of it
+to f1, 30 fF to vcn) and 470 fF on f1 (81 fF to f2), and the loop at tt on the extracted ea read -77.7
+deg at 1 mA with no load capacitance, 15.4 and 23.9 deg at 5 and 20 mA (gain margin 0.36 dB), against
+52.5 to 80.0 deg on the schematic. Plain ngspice runs of that point with the extracted ea's wiring
+capacitance filtered gave 68.6 deg with none, 59.4 deg with the capacitance to VIN and VSS alone, and
+-72.1 deg with the coupling between signal nets alone; dropping f1's couplings gave 25.5 deg and n1's
+57.0 deg, no one pair by itself. With the left trunks n1 carries 47 fF, f1 259 fF (107 fF of it to
+GATE, beside Cm's 40 pF) and f1 to f2 14 fF.
+
+These loop figures come from a copy of the tree with the bias and top level of the commit before the
+start-up hold (no hold cell), where the schematic reproduces the figures above; with the hold cell
+and the present bias no loop point at tt finds an operating point without the transient fallback,
+on the schematic as on the extracted ea (`signoff sim signoff/notavo.toml loop --corner tt
+--samples 0 -j 2`, 45 of 45 runs). In that copy, at tt, all 15 points:
+
+| Load | 0 pF sch / ext (deg) | 20 pF sch / ext | 100 pF sch / ext |
+|---|---|---|---|
+| 0 | 59.3 / 58.7 | 57.6 / 57.1 | 52.5 / 52.1 |
+| 0.1 mA | 69.2 / 65.7 | 68.7 / 65.7 | 65.9 / 64.0 |
+| 1 mA | 66.3 / 52.5 | 67.6 / 55.7 | 68.5 / 61.2 |
+| 5 mA | 66.5 / 52.1 | 69.0 / 55.1 | 71.0 / 60.1 |
+| 20 mA | 69.1 / 58.6 | 73.4 / 62.1 | 80.0 / 68.0 |
+
+The gain margin is 4.77 dB on the schematic and 4.25 dB on the extracted ea, both at 1 mA with no
+load capacitance; pm_vin is 45.8 deg worst on the extracted ea (20 mA, 0 pF, 3.3 V) and 52.5 deg on
+the schematic. The wiring still takes up to 14 deg at 1 and 5 mA.
+
+In the tree itself (with the hold cell), at tt, the extracted ea against the schematic (`signoff sim
+signoff/notavo.toml BENCH --corner tt --samples 0 -j 2`, with and without --schematic): function
+0.49% worst on both (3.3 V); power_up_fast 0.0098% against 0.014%, power_up_slow 0.024% on both,
+overshoot_power_up 1.239 V on both; load_step 1196 mV of undershoot on both (no fast path yet), release
+1.80 V, GATE slew 0.50 V/us down and 0.40 up against 0.69 and 0.42 on the schematic.
 
 ## Gain of the error amplifier
 

@@ -244,6 +244,19 @@ is in cells/ea.sch yet; doc/design.md has their figures.
   rectangles before it numbers columns and pads.
 - Devices with equal parameters share one generated cell, and Magic then names the second instance
   itself. The script generates one cell for each distinct device and keeps its own names.
+- With 2 + 2 fingers, the folding sinks and the tracking copies can be A B B A finger by finger only
+  with f1 in both end columns, so an end dummy shares a column with f1. With its gate and other column
+  on VSS, LVS counted the two dummies as devices (40 hv NMOS against 38). With its gate and both
+  columns on f1 LVS dropped it, but that puts 528 um2 of off gate on f1 alone. The two devices are now
+  drawn without end dummies.
+- The first drawing of the undegenerated cell ran every trunk at the right edge, so the tracks of f1,
+  f2, n1 and nd crossed each channel from their devices to the trunks, beside other nets' tracks 0.4
+  um away: 184 fF of wiring on n1 and 470 fF on f1 (81 fF to f2). On the extracted ea the loop at tt
+  read -77.7 deg at 1 mA with no load capacitance, and 15 to 36 deg at 5 and 20 mA, where the
+  schematic read 66 to 73 deg. Filtering the extracted capacitance in plain ngspice runs put the cause
+  in the coupling between signal nets on f1 and n1, spread over several neighbours. Fix: those four
+  nets take trunks at the left edge and their devices the left end of each row; n1 then carries 47 fF
+  and the loop reads 52.1 to 68.0 deg at the 15 points.
 - A row on ea alone, its open-loop gain from FB to GATE with the pass device as load, finds no DC
   operating point by itself at any corner: with FB fixed, GATE sits at a rail and the bias cell falls
   to its zero-current solution. A set-current loop on FB converged at tt only. The bench that replaced
