@@ -62,11 +62,10 @@ build/extracted/ea_merged.spice: build/layout/ea.gds build/ea.spice tools/merge_
 layout-picture: build/layout/ea.gds
 	$(KLAYOUT_PYTHON) layout/picture.py $< doc/ea_layout.png
 
-# bias, pdctl and hold are typed out from their device lists
+# bias and pdctl are typed out from their device lists
 schematics:
 	$(PYTHON) tools/schematic/bias.py cells/bias.sch
 	$(PYTHON) tools/schematic/pdctl.py cells/pdctl.sch
-	$(PYTHON) tools/schematic/hold.py cells/hold.sch
 
 # TESTS
 deps: build/.deps

@@ -12,7 +12,7 @@ vsupply_level supply_level 0 {vdd}
 * The cells' own supply current is read before the ea loads take theirs.
 vcell vin vin_cell 0
 xpdctl vin_cell 0 pd_pin pd pdb pdctl
-xbias vin_cell 0 pd pdb ss ibn0 ibn1 ibp0 ibp1 ibh ibr bias
+xbias vin_cell 0 pd pdb ss ibn0 ibn1 ibp0 ibp1 bias
 
 * EA LOADS
 * Each sink pin sees a diode-connected PMOS at VIN, each source pin a diode-connected NMOS.
@@ -24,8 +24,6 @@ xsource_load0 ibp0 ibp0 source_bottom0 0 sg13_hv_nmos w=2u l=2u ng=1
 vsource_probe0 source_bottom0 0 0
 xsource_load1 ibp1 ibp1 source_bottom1 0 sg13_hv_nmos w=2u l=2u ng=1
 vsource_probe1 source_bottom1 0 0
-* The hold cell takes ibh and ibr, and holds SS until the bias runs
-xhold vin 0 pd pdb ibh ibr ss ea_pd ea_pdb hold
 * ea gates on pd, pdb and SS
 xpd_load pd 0 cap_cmim w=25.8u l=25.8u
 xpdb_load pdb 0 cap_cmim w=25.8u l=25.8u

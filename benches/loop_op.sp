@@ -28,7 +28,8 @@ let sense = v(vout)
 if sense > 1.1 and sense < 1.3
   let rdiv = v(vsns) / i(vsense)
   let gm_m1 = @n.xdut.xea.xm1.nsg13_lv_pmos[gm]
-  let rdeg = (v(xdut.xea.tail) - v(xdut.xea.t1)) / @n.xdut.xea.xm1.nsg13_lv_pmos[ids]
+  * The pair is undegenerated: its sources sit on tail
+  let rdeg = 0
   let gds_m1 = @n.xdut.xea.xm1.nsg13_lv_pmos[gds]
   let gm_m6 = @n.xdut.xea.xm6.nsg13_hv_nmos[gm]
   let gds_m6 = @n.xdut.xea.xm6.nsg13_hv_nmos[gds]

@@ -21,9 +21,9 @@ bload vout 0 i={iload}*tanh(max(v(vout), 0)/0.05)
 cdecoupling vout 0 {cload}
 
 * THIN-OXIDE DEVICES
-* The input pair of ea: M1 (f1, FB, t1), M2 (f2, VREF, t2), M3 (f2, SS, t2); the slew booster's pair:
+* The input pair of ea: M1 (f1, FB, tail), M2 (f2, VREF, tail), M3 (f2, SS, tail); the slew booster's pair:
 * MB1 (xb1, FB, tb), MB2 (xb2, VREF, tb), MB3 (xb2, SS, tb). Each has its bulk on its source.
-.save v(vin) v(vref) v(xdut.fb) v(xdut.ss) v(xdut.xea.f1) v(xdut.xea.f2) v(xdut.xea.t1) v(xdut.xea.t2)
+.save v(vin) v(vref) v(xdut.fb) v(xdut.ss) v(xdut.xea.f1) v(xdut.xea.f2) v(xdut.xea.tail)
 + v(xdut.xea.xb1) v(xdut.xea.xb2) v(xdut.xea.tb)
 
 .control
@@ -46,9 +46,9 @@ end
 * Drain to gate, drain to source and gate to source of each device. A probe that names no node
 * leaves the figure at its negative start, which ends the run without one.
 let lv_max_v = -1
-let stress_m1 = max(vecmax(abs(v(xdut.xea.f1) - v(xdut.fb))), max(vecmax(abs(v(xdut.xea.f1) - v(xdut.xea.t1))), vecmax(abs(v(xdut.fb) - v(xdut.xea.t1)))))
-let stress_m2 = max(vecmax(abs(v(xdut.xea.f2) - v(vref))), max(vecmax(abs(v(xdut.xea.f2) - v(xdut.xea.t2))), vecmax(abs(v(vref) - v(xdut.xea.t2)))))
-let stress_m3 = max(vecmax(abs(v(xdut.xea.f2) - v(xdut.ss))), max(vecmax(abs(v(xdut.xea.f2) - v(xdut.xea.t2))), vecmax(abs(v(xdut.ss) - v(xdut.xea.t2)))))
+let stress_m1 = max(vecmax(abs(v(xdut.xea.f1) - v(xdut.fb))), max(vecmax(abs(v(xdut.xea.f1) - v(xdut.xea.tail))), vecmax(abs(v(xdut.fb) - v(xdut.xea.tail)))))
+let stress_m2 = max(vecmax(abs(v(xdut.xea.f2) - v(vref))), max(vecmax(abs(v(xdut.xea.f2) - v(xdut.xea.tail))), vecmax(abs(v(vref) - v(xdut.xea.tail)))))
+let stress_m3 = max(vecmax(abs(v(xdut.xea.f2) - v(xdut.ss))), max(vecmax(abs(v(xdut.xea.f2) - v(xdut.xea.tail))), vecmax(abs(v(xdut.ss) - v(xdut.xea.tail)))))
 let stress_mb1 = max(vecmax(abs(v(xdut.xea.xb1) - v(xdut.fb))), max(vecmax(abs(v(xdut.xea.xb1) - v(xdut.xea.tb))), vecmax(abs(v(xdut.fb) - v(xdut.xea.tb)))))
 let stress_mb2 = max(vecmax(abs(v(xdut.xea.xb2) - v(vref))), max(vecmax(abs(v(xdut.xea.xb2) - v(xdut.xea.tb))), vecmax(abs(v(vref) - v(xdut.xea.tb)))))
 let stress_mb3 = max(vecmax(abs(v(xdut.xea.xb2) - v(xdut.ss))), max(vecmax(abs(v(xdut.xea.xb2) - v(xdut.xea.tb))), vecmax(abs(v(xdut.ss) - v(xdut.xea.tb)))))

@@ -14,9 +14,8 @@ rpowerdown powerdown pd 1k
 * THE REGULATOR, CELL BY CELL (as src/notavo.spice)
 * 0 V ammeters: ea's VOUT pin and the pass device's drain, each positive into VOUT.
 xpdctl vin 0 pd down down_b pdctl
-xbias vin 0 down down_b ss ibn0 ibn1 ibp0 ibp1 ibh ibr bias
-xhold vin 0 down down_b ibh ibr ss ea_down ea_down_b hold
-xea vin 0 vref fb ss gate ea_out ea_down ea_down_b ibn0 ibn1 ibp0 ibp1 ea
+xbias vin 0 down down_b ss ibn0 ibn1 ibp0 ibp1 bias
+xea vin 0 vref fb ss gate ea_out down down_b ibn0 ibn1 ibp0 ibp1 ea
 vea ea_out vout dc 0
 xpass vin gate pass_out pass
 vpass pass_out vout dc 0

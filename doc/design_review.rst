@@ -201,7 +201,7 @@ a corner is named; rows still missed stand in signoff/pending with their figures
      - high
      - GATE held to VIN until bias and soft start are up; a class-AB GATE pull-up that tracks VIN
      - overshoot rows at every corner
-     - part fixed: cell hold keeps ea powered down (GATE at VIN) until the bias runs and VIN stops rising fast; power_up on the schematic peaks at 1.20 to 1.32 V at tt and both ss corners, and at ff_cold and ff_hot at 1.21 to 1.34 V except 10 mA with no capacitance (1.86 and 3.17 V); enable at ss_cold 18.41 us (doc/design.md, "Start-up hold"). Open: out of dropout (3.26 V) and release (1.80 V), which need a GATE pull-up inside ea
+     - open: a start-up hold cell brought the 10 us power-up to 1.20 to 1.32 V at tt and the ss corners on the schematic, but the loop bench's operating point was lost with it, and it was taken out (doc/design.md, "Start-up hold"); out of dropout (3.26 V) and release (1.80 V) need a GATE pull-up inside ea
    * - G4
      - Dropout 348 mV at ss_hot and 319 mV at ff_hot, 20 mA
      - high

@@ -36,11 +36,11 @@ VSET_V = 1.2
 # Operating points: the loop and psrr benches' window. Transients: the function row's 2%.
 OP_WINDOW = 0.01
 SETTLED_WINDOW = 0.02
-# The step's two end points and its capacitance; the regulator adds its own 20 pF (cell cout)
+# The step's two end points and its capacitance; the regulator adds its own 150 pF (cell cout)
 ILOAD_LO_A = 1e-4
 ILOAD_HI_A = 2e-2
 CLOAD_F = 1e-10
-COUT_OWN_F = 20e-12
+COUT_OWN_F = 150e-12
 PSRR_ILOAD_A = 0.01
 # On-resistance: the pass device at the battery's lowest input, gate held at VSS, with the dropout
 # row's 300 mV across it

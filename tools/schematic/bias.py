@@ -12,8 +12,7 @@ out = sys.argv[1]
 
 s = Sheet()
 s.pins([('iopin', 'VIN'), ('iopin', 'VSS'), ('ipin', 'pd'), ('ipin', 'pdb'), ('opin', 'SS'),
-        ('iopin', 'ibn0'), ('iopin', 'ibn1'), ('iopin', 'ibp0'), ('iopin', 'ibp1'), ('iopin', 'ibh'),
-        ('iopin', 'ibr')], -700, -900)
+        ('iopin', 'ibn0'), ('iopin', 'ibn1'), ('iopin', 'ibp0'), ('iopin', 'ibp1')], -700, -900)
 
 def n(d, g, s_, b='VSS'):
     return {'D': d, 'G': g, 'S': s_, 'B': b}
@@ -62,11 +61,6 @@ for k, (mid, out_) in enumerate([('source0', 'ibp0'), ('source1', 'ibp1')]):
     s.mos('hvp', f'M{base + 2}', x, -420, '4u', '4u', p(out_, 'pcasc', mid), note='cascode unit')
     s.mos('hvp', f'M{base + 3}', x + 160, -420, '4u', '4u', p(out_, 'pcasc', mid), note='cascode unit')
 s.text('sinks into the ea diodes at VIN - 0.6 to 1.0 V', 1200, -980)
-s.text('HOLD SINKS, 2 units each, no cascode: they only discharge capacitors of the hold cell', 1920, -1000)
-s.mos('hvn', 'M51', 1920, -900, '4u', '4u', n('ibh', 'nbias', 'VSS'), note='bias ready')
-s.mos('hvn', 'M52', 2080, -900, '4u', '4u', n('ibh', 'nbias', 'VSS'), note='bias ready')
-s.mos('hvn', 'M53', 1920, -760, '4u', '4u', n('ibr', 'nbias', 'VSS'), note='ramp sense')
-s.mos('hvn', 'M54', 2080, -760, '4u', '4u', n('ibr', 'nbias', 'VSS'), note='ramp sense')
 s.text('sources into the ea diodes at 0.5 to 0.9 V', 1200, -640)
 
 # START-UP
@@ -79,6 +73,7 @@ s.mos('hvn', 'M38', 0, 60, P['wst'], P['lst'], n('pbias', 'kick', 'kick_tail'), 
 s.mos('hvn', 'M39', 200, 60, P['wst'], P['lst'], n('pcasc', 'kick', 'kick_tail'), note='frees the PMOS cascodes')
 s.mos('hvn', 'M40', 100, 200, '1u', '0.6u', n('kick_tail', 'pdb', 'VSS'), note='open in power-down')
 s.mos('hvn', 'M41', 400, 60, '0.5u', '0.6u', n('SS', 'kick', 'VSS'), note='holds SS during the kick')
+
 s.text('DC start: with the core off, pcasc sits at VIN and SS at 0, so M55 and M56 lift kick to VIN less one threshold (1.0 V at ss_cold, 1.5 V) and M38 draws 69 nA (ss_cold, 1.5 V) to 3.5 uA (3.3 V) from pbias: the zero-current state is no DC solution. Running, pcasc is 1.2 to 1.35 V below VIN and SS is clamped, so M56 sees 0.3 to 0.65 V: 0.4 nA at ff_hot, 3.3 V, under 0.02 nA elsewhere. Before SS ramps M56 gives up to 0.45 uA, which M37 sinks with kick under 20 mV. In power-down M36 holds kick at VIN and dcs floats up to it: no path to VSS.', 0, 300)
 s.mos('hvn', 'M55', 300, 200, '0.3u', '2u', n('VIN', 'pcasc', 'dcs'), note='follower on pcasc')
 s.mos('hvp', 'M56', 500, 200, '0.3u', '4u', p('kick', 'SS', 'dcs', 'dcs'), note='off once SS clamps')
@@ -105,8 +100,7 @@ wires = [('pbias', 10, 100), ('nbias', 10, 100), ('pcasc', 8, 80), ('ncasc', 8, 
          ('degen', 2, 20), ('core_n', 3, 30), ('core_p', 2, 10), ('ncasc_mid', 2, 10),
          ('pcasc_mid', 2, 10), ('sink0', 2, 10), ('sink1', 2, 10), ('source0', 2, 10),
          ('source1', 2, 10), ('ibn0', 2, 10), ('ibn1', 2, 10), ('ibp0', 2, 10), ('ibp1', 2, 10),
-         ('ibh', 2, 20), ('ibr', 2, 20), ('kick', 2, 20), ('kick_tail', 2, 10), ('dcs', 2, 10),
-         ('ramp_mid', 2, 10), ('SS', 6, 60),
+         ('kick', 2, 20), ('kick_tail', 2, 10), ('dcs', 2, 10), ('ramp_mid', 2, 10), ('SS', 6, 60),
          ('pd', 6, 60), ('pdb', 6, 60)]
 s.text('WIRE LOADS', 0, 500)
 for i, (net, ff, um) in enumerate(wires):

@@ -270,7 +270,7 @@ A start-up hold was also tried on the landed ea: a PMOS from VIN to GATE and an 
 on until SS passes an hv NMOS threshold, with bias-fed inverters and no static current in power-down.
 It brought the 10 us power-up's peak from 3.30 to 1.67 V at ff_cold and from 1.51 to 1.80 V down to
 1.39 to 1.48 V at tt, but the hold lets go only at SS near 0.8 V when cold, and enable at ss_cold went
-from 18.65 to 26.5 us (enable, schematic). It was not taken in. The hold that replaced it is in "Start-up hold".
+from 18.65 to 26.5 us (enable, schematic). It was not taken in. A second hold, a cell of its own, is in "Start-up hold"; it was not taken in either.
 
 The minimum-load sink at VOUT (MF4, 12 uA) was doubled to close the function row at ss_cold, where the unloaded output had not settled 28 us after enable (3.16% on the extracted ea in CI). At 24 uA the function row reads 1.46% at ss_cold on the extracted ea (0.62% on the schematic), and at 18 uA 0.69% on the schematic. The 10 us power-up at ff_hot then depends on the netlist: power_up_fast reads 0.60% on the schematic at both sizes but 80% at 24 uA on the extracted ea (an earlier run at 18 uA read 56%), against 0.60% with 12 uA, so the sink stays at 12 uA and the function row at ss_cold stays pending.
 
@@ -359,7 +359,15 @@ GATE fell from 1.02 to 0.27 V in 0.2 us and VOUT reached 1.40 V with the ramp no
 the power_up deck, schematic). At ff the loop then started from that GATE while VIN still rose at
 0.33 V/us, which GATE could only follow with a constant VSG, and VOUT stayed at the input.
 
-Cell hold keeps ea in its own power-down state until the bias runs and VIN has stopped rising fast.
+We built a cell, hold, that keeps ea in its own power-down state until the bias runs and VIN has
+stopped rising fast. It is not in the regulator: with it, ngspice finds no operating point for the
+loop bench at tt (dynamic and true gmin stepping and source stepping all fail, at 1 mA with no load
+capacitance at 1.8 V, and at every point of the grid), where the same tree without it converges. Its
+trip node, held high only by a 1/8 um pull-up and feeding two inverters into ea's power-down lines,
+gives gmin stepping a second, latching branch, and removing the snap device that latches it fixed
+only the 3.3 V point. The figures below are those of the transient benches, which start from 0 V and
+need no operating point. The design is kept here for the next version, which needs a trip node that
+is held by a real current in regulation.
 That state is the right precharge: GATE at VIN, N1, f1 and f2 at VSS, so Cm holds VIN. ea's pd and pdb
 now come from hold (eapd = pd or ibh or ibr, in a wired gate with no stacked devices), and pdctl
 drives only bias and hold.
@@ -452,8 +460,7 @@ doc/failures.md), not the circuit.
 | Cell | Contents | Key sizes |
 |---|---|---|
 | pdctl | two hv inverters, PDIN to pdb to pd | PMOS 4/0.5, NMOS 2/0.6 um |
-| bias | beta multiplier with rppd (169 kOhm), cascoded outputs, kick start-up with a DC hold (M55, M56), SS ramp and clamp, two uncascoded sinks for hold | unit 4/4 um, K = 8 |
-| hold | start-up hold: bias ready and input ramp detectors, ea's power-down lines, SS hold | C1 0.3 pF, C2 5 pF |
+| bias | beta multiplier with rppd (169 kOhm), cascoded outputs, kick start-up with a DC hold (M55, M56), SS ramp and clamp | unit 4/4 um, K = 8 |
 | ea | stage 1, stage 2, Cm, load tracking, feedforward, booster, ripple feedforward, sink | tail 6 uA, Cm 40 pF, Cr 40 pF |
 | pass | hv PMOS, 400 fingers of 7.5 um, L 0.5 um, 0.3 Ohm metal estimate | W 3 mm |
 | cout | own output capacitance | 15 x 10 pF cap_cmim, about 100,000 um2 |

@@ -107,11 +107,17 @@ place of the bias cell.
 
 ## Start-up hold
 
+- **The start-up hold cost the AC benches their operating point.** With cell hold between pdctl and ea, the
+  loop bench found no operating point at tt at any of its points (gmin and source stepping fail), on
+  the schematic and the extracted ea alike; the tree without it converges. The hold's trip node is held
+  high only by a weak pull-up and drives ea's power-down lines through two inverters, so gmin stepping
+  meets a latching branch. The cell was taken out again, and its design stays in doc/design.md.
+
 - **GATE held while f1 floats.** A 20/0.5 um PMOS holding GATE at VIN, let go once a copy of the ibp1
   diode had drawn 1 pF, kept the pass device off while the bias was dead, but ibp1 already carries the
   kick's current 1.3 us before the core runs, and with GATE at VIN Cm had lifted f1 to VIN - 0.1 V. At
   the release f1 was still at 1.2 V and N1 at VIN, M12 took GATE down, and VOUT went to the input
-  (power_up, tt, schematic, 1.80 V). ea is now held in its own power-down state, which keeps f1 at VSS,
+  (power_up, tt, schematic, 1.80 V). The hold's second version held ea in its own power-down state, which keeps f1 at VSS,
   and the release comes from a sink on nbias.
 - **A ramp detector whose trip sat above its clamp.** With a 12/0.5 um series PMOS in the gate that
   reads it, the ramp node (clamped by one diode at 1.0 V at ff_cold) never reached the trip, ea was let
