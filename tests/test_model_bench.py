@@ -180,7 +180,7 @@ def need(tool):
 
 
 PARAMETERS = {
-    "CLOAD_F": 1.2e-10, "DIV_RATIO": 2.0, "R_LOAD_OHM": 0.01, "RON_OHM": 5.0, "GM_PASS_LO_S": 2.5e-3,
+    "CLOAD_F": 2.5e-10, "DIV_RATIO": 2.0, "R_LOAD_OHM": 0.01, "RON_OHM": 5.0, "GM_PASS_LO_S": 2.5e-3,
     "GM_PASS_HI_S": 8e-2, "A0_LO": 1.8e6, "A0_HI": 3.3e5, "P1_LO_HZ": 0.86, "P1_HI_HZ": 1.0,
     "P2_LO_HZ": 3e4, "P2_HI_HZ": 2.4e5, "Z1_LO_HZ": 5.4e5, "Z1_HI_HZ": 1.2e5, "GATE_SLEW_V_S": 2.3e5,
     "IQ_A": 7.7e-5, "IPD_A": 6e-8, "PSRR_1K_DB": 42.9, "SS_SLOPE_V_S": 1.3e6, "T_EN_S": 4.7e-6,

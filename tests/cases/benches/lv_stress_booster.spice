@@ -6,8 +6,7 @@ vss ss VSS 0.5
 xea VSS ea_stub
 .ends
 .subckt ea_stub VSS
-vt1 t1 VSS 0.1
-vt2 t2 VSS 0.1
+vtail tail VSS 0.1
 vtb tb VSS 0.2
 vf1 f1 VSS 0.3
 vf2 f2 VSS 0.3

@@ -10,11 +10,12 @@ transconductor from N1 drives the output. Every block is sg13_hv where it meets 
 Every block is transistors and the regulator works at the typical corner. The error amplifier ea is
 drawn in Magic by one script (`make layout`, layout/ea.py), passes the kit's DRC with zero errors and
 matches its schematic in LVS, and every bench simulates its extracted netlist (capacitance only); the
-other cells are simulated from their schematics. The error amplifier is still the first circuit's,
-with its dead-zone slew booster, its output mirrors cut to 30 and 20 units: the load-tracking amplifier that
-the grid model and the scratch variants point to is not in the cell yet. Its scratch versions, the
-grid model's set and the large-signal table of the load step are in doc/design.md ("The second error
-amplifier on the schematic"). A real-number SystemVerilog model (src/notavo_model.sv) stands for the
+other cells are simulated from their schematics. The error amplifier's main loop is the second
+circuit's: an undegenerated lv input pair on a 6 uA tail, a folding current and a stage-2 pull-up that
+track the load through a capped sense copy of the pass device, Cm 40 pF, and 150 pF of own output
+capacitance. It keeps the first circuit's dead-zone slew booster, and the fast path that the load step
+needs is not in the cell yet: its scratch versions, the grid model's set and the large-signal table of
+the load step are in doc/design.md ("The second error amplifier on the schematic"). A real-number SystemVerilog model (src/notavo_model.sv) stands for the
 regulator in the chip's top-level simulations, and doc/datasheet.md is the datasheet. The corners are
 not closed: signoff/pending lists all that is open.
 

@@ -167,6 +167,7 @@ it gave.
 | 12 | The undegenerated loop of attempt 1 with the tracking of attempt 10 and 5.5 uA folding sinks | -44 to 1 deg at 1 to 20 mA with no load capacitance; with 100 pF of own capacitance 37 to 72 deg where it converges, and no DC point at 0.1 and 5 mA |
 | 13 | The dV/dt path of attempt 6 in transistors, beside the undegenerated pair of attempt 1 (6 uA tail) and 100 pF of own capacitance: VOUT through 2.5 pF into the source of an 8 uA class-A common gate (hv NMOS 8/0.5 um, its source held by an 8 uA sink, its gate by a diode replica); its drain current copied twice by a PMOS mirror; 1.25 times the rest current subtracted from one copy, whose excess drives an NMOS mirror of 30 pulling GATE down, and 0.75 times from the other, whose deficit drives a PMOS mirror of 30 pushing GATE up. The subtraction leaves both mirrors off at rest, so the path adds nothing to the small-signal loop | undershoot 106 mV at 100 pF and 172 mV at 0 pF at 1.8 V (mirror of 25: 133 and 181 mV); GATE slew 3.9 to 4.4 V/us down and 1.8 to 2.3 up; release 1.80 V; loop at the 15 points 28.9 to 81.3 deg, as the main loop alone. With 20 pF of own capacitance it limit-cycles at rest at 0 pF. At 3.3 V with no load capacitance it holds VOUT near VIN after power-up (the path opposes every fall faster than its 0.8 V/us threshold, and 0.1 mA into 100 pF falls faster), and power_up_fast reads 25 to 29% at 10 mA. Blocking the fall side with the booster pair's high-side current while VOUT is above its set point lets it regulate at 3.3 V (65 to 145 mV), but a threshold high enough for 3.3 V (1.5 to 2 times the rest current) gives 336 to 865 mV at 1.8 V |
 | 14 | The cell as it now stands ("The undegenerated main loop in the cell", below), and the steps to it | tt 52.5 to 80.0 deg, ff_hot 50.2 to 68.2, ss_hot 51.3 to 110.7, every point converging by gmin stepping |
+| 15 | Attempt 13's path on the cell of attempt 14 (150 pF of own capacitance), each side gated by the error's sign: an lv PMOS pair of its own (2 uA tail, 4/1 um, FB against VREF and SS) adds its high-side current, times 3, to the fall side's subtraction, and its low-side current, times 6 through a PMOS mirror, to the rise side's, so that neither side fights the output on its way back to the set point; fall threshold 1.05 and rise threshold 0.9 times the 8 uA rest current, mirrors of 30 | undershoot 147 mV at 100 pF and 282 mV at 0 pF at 1.8 V, 60 and 72 mV at 3.3 V, regulating before the step at both; GATE slew 5.0 to 7.8 V/us down and 1.4 to 3.1 up; release 1.80 V (1.8 V) and 3.30 V (3.3 V). With the fall threshold at 1.1 times: 185 and 338 mV at 1.8 V, 78 and 91 mV at 3.3 V; with the high-side gain at 6: 253 and 435 mV, 104 and 120 mV. Not yet run: loop, function, power_up and the other corners with the path in |
 
 The step table of attempt 2 (step_paths on the scratch copy, tt, schematic) shows the path doing what
 the budget asks: at 150 mV of error it adds 14.4 mA by 100 ns at 0.1 mA, the modelled dip over the
@@ -214,6 +215,8 @@ point and its margins (attempt 12). The order of work this sets for the next ver
 - the exponential path at VOUT only with its gain capped where its current is large.
 
 The transistor path of attempt 13 shows that the step can be held below 250 mV at tt without a dead zone in the error: a dV/dt path whose rest current is subtracted leaves the small-signal loop alone, and its mirrors, a few um wide, turn on within a few ns. What it lacks is a condition on the output's level. A path proportional to dVOUT/dt cannot tell a dip below the set point from a fall towards it, so it fights the output coming down from any overshoot at the rate the load sets, and its threshold in V/us cannot be both below the step's first 20 ns and above the unloaded fall at 3.3 V. The next version gates each side by the error's sign through a pair of its own, and makes the mirrors' copy errors independent of VIN (cascodes, or the 2 um lengths tried last), so that one threshold holds from 1.5 to 3.3 V.
+
+Gating each side by the error's sign (attempt 15) lets the path regulate from 1.5 to 3.3 V, and on the cell with the undegenerated main loop it holds the step to 147 mV at 100 pF, 1.8 V. The 0 pF case at 1.8 V is still 282 mV, and the release still reaches the input: the rise side is class A, so it cannot push GATE up by more than its 8 uA rest current times the mirror, and the main loop's pull-up is still the 4 uA class-A source with the booster. The path belongs in ea next, with a class-AB rise side (a PMOS common gate beside the NMOS one) and a copy that pulls N1 down on a rise, as attempt 6 showed in behavioural elements.
 
 ### The undegenerated main loop in the cell
 
