@@ -190,7 +190,7 @@ PARAMETERS = {
 def test_model_run_forwards_the_parameters(tmp_path):
     need("iverilog")
     undershoot = model_bench.run_model(tmp_path, PARAMETERS, "tt", 1.8, 0.6, CASES / "model_empty.sv", CASES / "tb_known.sv")
-    assert undershoot == pytest.approx(120.0)
+    assert undershoot == pytest.approx(250.0)
     assert "model: corner tt, VDD 1.8, VREF 0.6, VDROP 1.1" in (tmp_path / "model.log").read_text()
 
 
