@@ -34,7 +34,7 @@ PD─┤pdctl  ├─down►│ bias: beta multiplier, │           │  GATE  
  FB ─────────────►│     Cm: GATE → N1-side cascode source     │       ├──► VOUT (force)
                   │     feedforward N1 → VOUT, sink at VOUT ──┼───────┤
                   │     slew booster, ripple feedforward Cr   │  ┌────┴────┐
-                  └───────────────────────────────────────────┘  │  cout   │ 20 pF
+                  └───────────────────────────────────────────┘  │  cout   │ 150 pF
                         FB = VSNS / 2  ◄────────┐                └─────────┘
                                             ┌───┴─────┐
                                             │ divider │ rppd, Cff ◄── VSNS (sense)
@@ -53,40 +53,43 @@ PD─┤pdctl  ├─down►│ bias: beta multiplier, │           │  GATE  
 ## Results
 
 Figures from `signoff run signoff/notavo.toml` and `signoff run signoff/ea.toml` as CI ran them on the
-commit that widens ea's load mirror (.ci/run on a clean clone, about 8 minutes on 8 cores). Every
-bench simulated the **extracted ea** (capacitance only, fingers merged: make extract) with the other
-cells from their schematics, so each figure below is *extracted ea*. After a run the whole table with
-every corner is build/signoff/notavo/spec/table.md. Rows marked open stand in signoff/pending with their
-figures.
+commit that brings in the undegenerated, load-tracking main loop (.ci/run on a clean clone, about 9
+minutes on 8 cores). Every bench simulated the **extracted ea** (capacitance only, fingers merged:
+make extract) with the other cells from their schematics, so each figure below is *extracted ea*.
+After a run the whole table with every corner is build/signoff/notavo/spec/table.md. Rows marked open
+stand in signoff/pending with their figures.
 
 | Row | Limit | tt, extracted ea | Other corners, extracted ea | Status |
 |---|---|---|---|---|
-| function_tt: settled error, 0 to 20 mA, VIN 1.5, 1.8, 3.3 V | at most 2% | 1.31 to 1.88% | | met |
-| function, every corner | at most 2% | 1.35% | ss_hot 1.93%, ff_cold 0.62%, ff_hot 1.74%, ss_cold 3.16% (not settled 28 us after enable) | open |
-| iq: quiescent current, divider excluded | at most 120 uA | 69.1 to 69.6 uA | | met |
-| dropout at 20 mA | at most 300 mV | 208 mV | ss_cold 202 mV, ss_hot 269 mV, ff_cold 166 mV, ff_hot 229 mV | met, every corner |
-| psrr at 1 kHz, 10 mA | at least 40 dB | 43.9 dB at 3.3 V, 45.2 dB at 1.8 V | 42.5 to 45.8 dB; no operating point at 1.8 V at ss_cold and ff_cold | open |
-| accuracy at 10 mA | 1.176 to 1.224 V | 1.201 V | 1.197 to 1.207 V | met, every corner |
-| accuracy under mismatch, 30 seeds | 1.176 to 1.224 V | 1.10 to 1.30 V | 1.09 to 1.31 V; 20 of 150 seeds not settled or not regulating | open |
-| enable: settled within 2% | at most 20 us | 11.3 us | 8.3 to 18.6 us | met, every corner |
-| power_up from 0 in 10 us | at most 2% | 0.003% | 0.60 to 2.81%, 5.10% at ff_cold | open |
-| power_up from 0 in 1 ms | at most 2% | 0.05% | 0.16 to 0.61% | met, every corner |
-| pm, 0 to 20 mA, 0 to 100 pF | at least 45 deg | 29.0 to 111 deg | ss_hot 32.7, ff_cold 28.3, ff_hot 27.0 deg worst; no operating point at ss_cold | open |
-| gain margin | at least 0 dB | 15.2 to 56.6 dB | 12.7 dB worst (ff_cold) where measured | open where not measured |
-| undershoot, 0.1 to 20 mA in 1 us | at most 250 mV | 1198 mV | 1195 to 1206 mV | open |
-| overshoot rows (project) | at most 1.32 V | 1.80 V (release), 1.51 to 1.80 V (power-up), 3.26 V (line) | up to 3.30 V | open |
-| GATE slew, down and up (project) | at least 2 V/us | 0.33 and 0.23 V/us | 0.11 to 0.67 V/us | open |
-| model_undershoot: the model's undershoot against the transistors' | at most 15% | 0.14% (model against extracted ea) | 0.30% at ss_hot, 0.46% at ff_cold, 0.44% at ff_hot; no figure at ss_cold; both sides collapse, so the figure cannot fail yet | open |
-| model_ron (project): pass device alone, gate at VSS | at most 15 Ohm | 6.38 Ohm | 5.01 at ff_cold, 6.08 at ff_hot (the row's corners) | met |
-| thin-oxide stress with PD high (project) | at most 1.5 V | 0.60 V | 0.60 to 0.63 V | met, every corner |
-| ripple, settled, peak to peak (project) | at most 2 mV | under 0.05 mV | at most 0.10 mV; no figure at ff_hot, 20 mA, 0 pF (limit cycle) | open |
-| soft-start level (project) | 0.9 to 1.4 V | 1.05 V | 1.01 to 1.10 V, also over 10 seeds | met, every corner |
-| power-down current (project) | at most 1 uA | 0.14 to 0.19 uA | 0.11 to 0.35 uA | met, every corner |
+| function_tt: settled error, 0 to 20 mA, VIN 1.5, 1.8, 3.3 V | at most 2% | 0.02 to 0.49% | | met |
+| function, every corner | at most 2% | 0.02% | 0.49% worst (ff_hot) | met, every corner |
+| iq: quiescent current, divider excluded | at most 120 uA | 37.4 to 37.7 uA | | met |
+| dropout at 20 mA | at most 300 mV | | 110 to 192 mV (192 at ss_hot) | met, every corner |
+| psrr at 1 kHz, 10 mA | at least 40 dB | 54.4 dB at 3.3 V, 51.9 dB at 1.8 V | 51.5 to 57.1 dB; no operating point at 1.8 V at ss_cold and ff_cold | open |
+| accuracy at 10 mA | 1.176 to 1.224 V | | 1.199 to 1.203 V | met, every corner |
+| accuracy under mismatch, 30 seeds | 1.176 to 1.224 V | | 1.189 to 1.208 V | met, every corner |
+| enable: settled within 2% | at most 20 us | | 8.3 to 14.5 us | met, every corner |
+| enable under mismatch, 10 seeds (project) | at most 20 us | | 7.5 to 18.6 us at ss_cold and ff_cold | met |
+| power_up from 0 in 10 us | at most 2% | 0.002 to 0.019% | 0.44% worst where the run ends; ff_cold, 10 mA into 100 pF: the transient stops at 7.5 us | open |
+| power_up from 0 in 1 ms | at most 2% | 0.003 to 0.024% | 0.23% worst; no figure at ff_cold, 10 mA into 100 pF (same run) | open |
+| pm, 0 to 20 mA, 0 to 100 pF | at least 45 deg | 52.1 to 68.0 deg | ss_hot 51.0, ff_hot 41.0, ff_cold 39.5 deg worst; no operating point at ss_cold at 1.5 and 1.8 V | open |
+| pm at the worst grid point, 10 seeds (project) | at least 45 deg | 60.2 to 66.2 deg | | met |
+| gain margin | at least 0 dB | 4.25 dB | 2.77 dB worst (ff_cold) where measured | open where not measured |
+| undershoot, 0.1 to 20 mA in 1 us | at most 250 mV | 1196 mV | 1193 to 1197 mV | open |
+| overshoot after enable (project) | at most 1.32 V | | 1.203 V worst | met, every corner |
+| other overshoot rows (project) | at most 1.32 V | 1.80 V (release), 1.54 to 1.80 V (power-up), 3.26 V (line) | up to 3.30 V | open |
+| GATE slew, down and up (project) | at least 2 V/us | 0.51 and 0.40 V/us | 0.21 to 0.94 V/us | open |
+| model_undershoot and model_ron | at most 15%, 15 Ohm | no figure: the model's two-pole fit misses the new loop by 32% | | open |
+| thin-oxide stress with PD high (project) | at most 1.5 V | 0.60 V | 0.61 V worst | met, every corner |
+| ripple, settled, peak to peak (project) | at most 2 mV | | 0.001 mV worst | met, every corner |
+| soft-start level (project) | 0.9 to 1.4 V | | 1.01 to 1.10 V, also over 10 seeds | met, every corner |
+| power-down current (project) | at most 1 uA | | 0.05 to 0.21 uA | met, every corner |
 
-On ea alone (`signoff run signoff/ea.toml`, same CI run, extracted ea): ea's gain from FB to GATE at
-10 Hz, driving the pass device at 1 mA into 100 pF, is 66.7 dB at tt, 65.2 dB at ss_cold, 64.3 dB at
-ss_hot and 67.7 dB at ff_hot (at least 56 dB); at ff_cold no operating point converges without the
-transient fallback, and the row is open.
+On ea alone (`signoff run signoff/ea.toml`, same CI run, extracted ea): DRC and LVS pass; ea's gain
+from FB to GATE at 10 Hz reads 83.5 dB at ss_hot (at least 56 dB), but at tt and ff_hot the bench's
+sign check, which assumes one pole below 10 Hz, reads the load tracking's second slow pole as an
+inverted amplifier, and at ss_cold and ff_cold no operating point converges without the transient
+fallback. The row is open.
 
 ## Layout of the error amplifier
 
@@ -100,9 +103,10 @@ on the driven side. doc/design.md ("Layout of the error amplifier") gives the de
 
 | Part | Size | Area | Source |
 |---|---|---|---|
-| ea, whole cell | 331 x 501 um | 165,934 um2 | signoff run signoff/ea.toml, figure ea.area_um2 (drawn) |
+| ea, whole cell | 331 x 501 um | 166,009 um2 | signoff run signoff/ea.toml, figure ea.area_um2 (drawn) |
 | Cm, GATE to f1 | 36 cap_cmim of 27.1 x 27.1 um, 39.8 pF in the kit's model | 734 um2 of plate each, 26,440 um2 in all; the array 173 x 173 um | layout/ea.py, drawn |
 | Cr, VIN to rr | as Cm | as Cm | layout/ea.py, drawn |
+| cout, own output capacitance (its own cell) | 15 cap_cmim of 81.65 x 81.65 um, 150 pF | 100,000 um2 of plate | cells/cout.sch, schematic, not drawn |
 
 Checks, each in `signoff run signoff/ea.toml` (kind analog), which CI runs: DRC in the kit's KLayout
 deck with zero errors, LVS by netgen against build/ea.spice, and extraction with capacitance only.
