@@ -24,14 +24,14 @@ a corner is named; rows still missed stand in signoff/pending with their figures
      - 20 pF of own output capacitance, Cff as a phase-advance network, feedforward of 8 uA; a load-tracking bias
        is the next step
      - pm row, loop bench, 15 points at every corner
-     - open: 28 to 30 deg at tt
+     - met at tt, 52.1 to 68.0 deg, and ss_hot (CI, extracted ea, the undegenerated load-tracking main loop); open at ff_hot (41.0 deg) and ff_cold (39.5 deg)
    * - R2
      - Phase margin at 0.1 to 20 mA with 0 pF at ff_cold, 3.3 V: C2 grows with A3
      - high
      - degenerated input pair (gm1 near 5 uS) with Cm 40 pF keeps the crossover below g_ma/Cm; own
        output capacitance
      - pm row at ff_cold
-     - open: 38 to 50 deg at ff_cold
+     - open: 39.5 deg worst at ff_cold (CI, extracted ea, the undegenerated load-tracking main loop)
    * - R3
      - Undershoot of the 0.1 to 20 mA step, set at the step's start
      - high
@@ -79,13 +79,13 @@ a corner is named; rows still missed stand in signoff/pending with their figures
      - high
      - 192 um2 sinks; the degenerated pair (gm1 near 5 uS) makes every mismatch count more
      - accuracy_mismatch row, 30 seeds at every corner
-     - open: sigma about 4% at tt
+     - met: the pair is undegenerated (gm1 65 uS), 1.189 to 1.208 V over 30 seeds at every corner (CI, extracted ea, the undegenerated load-tracking main loop)
    * - R11
      - PSRR at 1 kHz with GATE not following VIN
      - high
      - Cr equal to Cm, from VIN into the diode-side folding node through a common-gate device
      - psrr row at 1.8 and 3.3 V, every corner
-     - met at tt (43 and 46 dB)
+     - met at tt (51.9 and 54.4 dB) and wherever an operating point is found, 51.5 to 57.1 dB (CI, extracted ea, the undegenerated load-tracking main loop)
    * - S1
      - A probe at the pass drain misses the feedforward, which joins beyond it
      - high
@@ -129,7 +129,7 @@ a corner is named; rows still missed stand in signoff/pending with their figures
      - high
      - load-tracking folding current: 45.0 to 121.8 deg at all 15 tt points on the schematic (variant 2), not yet in the cell because GATE loses its slew; grid model (make looptable) shows no linear set reaching 45 deg with the slew constraint
      - pm row; doc/looptable.md; doc/design.md
-     - open
+     - met at tt (52.1 to 68.0 deg) with the load tracking in the cell (CI, extracted ea, the undegenerated load-tracking main loop); open at the ff corners
    * - F3
      - ss_cold at 1.5 V: no operating point regulates
      - high
@@ -171,13 +171,13 @@ a corner is named; rows still missed stand in signoff/pending with their figures
      - high
      - offset well inside any threshold, or no threshold: the booster goes with the next error amplifier; pm at the worst grid point on 10 seeds
      - pm_seeds row
-     - open
+     - met: pm_seeds 60.2 to 66.2 deg on 10 seeds at tt, and enable_mismatch 7.5 to 18.6 us (CI, extracted ea, the undegenerated load-tracking main loop); the booster is still in the cell
    * - F10
      - Limit cycles at the ff corners that no row catches
      - high
      - settled VOUT peak to peak at most 2 mV over 10 us at 0, 0.1 and 20 mA with 0 and 100 pF; with the extracted ea the booster's limit cycle came back at tt (0.47 V at 0.1 mA), and its output mirrors were halved (doc/failures.md, "Layout of ea")
      - ripple row at every corner; function at tt on the extracted ea
-     - row in place
+     - met: ripple at most 0.001 mV at every corner (CI, extracted ea, the undegenerated load-tracking main loop)
    * - F11
      - Documents in two folders
      - low

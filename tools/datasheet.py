@@ -406,7 +406,7 @@ def datasheet(notavo_path, ea_path, root=ROOT, run="CI", values=None):
     add("| Output VOUT | 1.2 V, sensed at VSNS through the divider |")
     add("| Reference VREF | 0.6 V, through 10 kOhm and 10 pF in the benches |")
     add("| Load current | 0 to 20 mA |")
-    add("| Load capacitance | 0 to 100 pF on chip, beside the cell's own 20 pF |")
+    add("| Load capacitance | 0 to 100 pF on chip, beside the cell's own 150 pF |")
     add("| Temperature | -40 to 105 C |")
     add("")
     add("Corners of the specification (signoff/notavo.limits.toml), at which every row holds unless it names "

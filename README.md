@@ -45,7 +45,7 @@ PD─┤pdctl  ├─down►│ bias: beta multiplier, │           │  GATE  
 |---|---|---|---|
 | VIN | supply | 1.5 to 3.3 V | battery rail |
 | VSS | ground | 0 | substrate and ground, one net |
-| VOUT | output | 1.2 V | force node: pass device, feedforward, own 20 pF |
+| VOUT | output | 1.2 V | force node: pass device, feedforward, own 150 pF |
 | VSNS | input | 1.2 V | sense node: the divider; tie to VOUT at the load |
 | VREF | input | 0.6 V | the chip's reference |
 | PD | input | 0 or VIN | 1 powers down |
