@@ -319,6 +319,17 @@ is in cells/ea.sch yet; doc/design.md has their figures.
   The circuit has the solution and Newton does not reach it from its start; this is not fixed, and
   the row is open at ff_cold.
 
+- **A dV/dt path with no level condition holds the output up.** The class-A common-gate path of attempt
+  13 opposed every fall of VOUT faster than its threshold (0.8 V/us), and 0.1 mA into 100 pF falls
+  faster, so at 3.3 V with no load capacitance VOUT stayed near VIN after power-up. Gating each side by
+  the error's sign (attempt 15) cured that case, but the gate only raises the fall side's threshold
+  by a few uA: 10 mA after the power-up's overshoot pulls VOUT down at 40 V/us and the fall side still
+  fires, so the output hung at 1.69 V (power_up_fast 40%). Open: the gate has to switch the fall side's
+  output off while VOUT is above its set point.
+- **The copies of a short mirror move with VIN.** With 0.5 um PMOS copies the path's subtraction margins
+  (25% of the rest current) held at 1.8 V and were eaten at 3.3 V by channel-length modulation, so the
+  fall side rested half on and limit-cycled. 2 um copies and a level-gated threshold removed it.
+
 ## Real-number model
 
 - The model's bench first allowed enable the ramp's own time plus 6 us. With the parameters that the
@@ -331,6 +342,11 @@ is in cells/ea.sch yet; doc/design.md has their figures.
   "Real-number model").
 - A load that fades below 0.2 V, as in the transistor benches, made the model's output chatter between
   steps; the model's bench uses an ideal current source and the model's clamp at 0 V.
+
+- The model's loop has two poles and a zero. The load tracking of the second main loop adds a slow
+  doublet below 100 Hz, so the return ratio lags 103 deg at 10 Hz (tt, 0.1 mA) and such a fit misses
+  it by 32%. The model bench stops there, before the on-resistance it also prints, so model_ron and
+  the pass_quarter fault have no figure until the model carries the doublet.
 
 ## Dropout
 
