@@ -167,7 +167,7 @@ it gave.
 | 12 | The undegenerated loop of attempt 1 with the tracking of attempt 10 and 5.5 uA folding sinks | -44 to 1 deg at 1 to 20 mA with no load capacitance; with 100 pF of own capacitance 37 to 72 deg where it converges, and no DC point at 0.1 and 5 mA |
 | 13 | The dV/dt path of attempt 6 in transistors, beside the undegenerated pair of attempt 1 (6 uA tail) and 100 pF of own capacitance: VOUT through 2.5 pF into the source of an 8 uA class-A common gate (hv NMOS 8/0.5 um, its source held by an 8 uA sink, its gate by a diode replica); its drain current copied twice by a PMOS mirror; 1.25 times the rest current subtracted from one copy, whose excess drives an NMOS mirror of 30 pulling GATE down, and 0.75 times from the other, whose deficit drives a PMOS mirror of 30 pushing GATE up. The subtraction leaves both mirrors off at rest, so the path adds nothing to the small-signal loop | undershoot 106 mV at 100 pF and 172 mV at 0 pF at 1.8 V (mirror of 25: 133 and 181 mV); GATE slew 3.9 to 4.4 V/us down and 1.8 to 2.3 up; release 1.80 V; loop at the 15 points 28.9 to 81.3 deg, as the main loop alone. With 20 pF of own capacitance it limit-cycles at rest at 0 pF. At 3.3 V with no load capacitance it holds VOUT near VIN after power-up (the path opposes every fall faster than its 0.8 V/us threshold, and 0.1 mA into 100 pF falls faster), and power_up_fast reads 25 to 29% at 10 mA. Blocking the fall side with the booster pair's high-side current while VOUT is above its set point lets it regulate at 3.3 V (65 to 145 mV), but a threshold high enough for 3.3 V (1.5 to 2 times the rest current) gives 336 to 865 mV at 1.8 V |
 | 14 | The cell as it now stands ("The undegenerated main loop in the cell", below), and the steps to it | tt 52.5 to 80.0 deg, ff_hot 50.2 to 68.2, ss_hot 51.3 to 110.7, every point converging by gmin stepping |
-| 15 | Attempt 13's path on the cell of attempt 14 (150 pF of own capacitance), each side gated by the error's sign: an lv PMOS pair of its own (2 uA tail, 4/1 um, FB against VREF and SS) adds its high-side current, times 3, to the fall side's subtraction, and its low-side current, times 6 through a PMOS mirror, to the rise side's, so that neither side fights the output on its way back to the set point; fall threshold 1.05 and rise threshold 0.9 times the 8 uA rest current. The best set has mirrors of 40 into GATE and a rise-side copy of 20 that pulls N1 down | load_step (a tree that still carried the start-up hold, which acts only at start): undershoot 156 mV at 100 pF and 179 mV at 0 pF at 1.8 V, GATE slew 4.8 to 5.4 V/us down and 5.1 to 5.2 up, release 1.76 to 1.78 V; with the N1 copy at 10, 64 and 152 mV at 3.3 V but 1.27 V settled with no load capacitance. Without the N1 copy, mirrors of 30: 147 and 282 mV at 1.8 V, 60 and 72 mV at 3.3 V; mirrors of 40: 93 and 178 mV. On the tree without the hold, best set: loop at tt 52.3 to 81.1 deg at 1.8 V (gain margin 2.4 dB), but no operating point at any 3.3 V point; function 19% at 1.5 V and 45% at 1.8 V (the 3.3 V run not finished); power_up_fast 40 to 41% with 10 mA, as VOUT stays at 1.69 V after the 10 us ramp: the gate only raises the fall side's threshold by 6 uA, while 10 mA pulls the output down at 40 V/us, 100 uA through Cs |
+| 15 | Attempt 13's path on the cell of attempt 14 (150 pF of own capacitance), each side gated by the error's sign: an lv PMOS pair of its own (2 uA tail, 4/1 um, FB against VREF and SS) adds its high-side current, times 3, to the fall side's subtraction, and its low-side current, times 6 through a PMOS mirror, to the rise side's, so that neither side fights the output on its way back to the set point; fall threshold 1.05 and rise threshold 0.9 times the 8 uA rest current. The best set has mirrors of 40 into GATE and a rise-side copy of 20 that pulls N1 down | load_step (a tree that still carried the start-up hold, which acts only at start): undershoot 156 mV at 100 pF and 179 mV at 0 pF at 1.8 V, GATE slew 4.8 to 5.4 V/us down and 5.1 to 5.2 up, release 1.76 to 1.78 V; with the N1 copy at 10, 64 and 152 mV at 3.3 V but 1.27 V settled with no load capacitance. Without the N1 copy, mirrors of 30: 147 and 282 mV at 1.8 V, 60 and 72 mV at 3.3 V; mirrors of 40: 93 and 178 mV. On the tree without the hold, best set: loop at tt 52.3 to 81.1 deg at 1.8 V (gain margin 2.4 dB), but no operating point at any 3.3 V point; function 19% at 1.5 V and 45% at 1.8 V (the 3.3 V run not finished); power_up_fast 40 to 41% with 10 mA, as VOUT stays at 1.69 V after the 10 us ramp (the gate only raises the fall side's threshold by 6 uA, while 10 mA would pull the output down at 40 V/us, 100 uA through Cs; attempt 16 shows that this is not the whole cause) |
 | 16 | Attempt 15's best set with the gate made a switch: the gate pair's high side less a 1.5 uA sink (so that nothing flows within about 40 mV at FB) mirrored 160 times into the fall side's input, which takes up to 80 uA from it while VOUT is high; fall threshold 1.1 times the rest current | undershoot 460 mV at 100 pF and 650 mV at 0 pF at 1.8 V; at 3.3 V the output rests at 1.37 to 1.38 V before the step; power_up_fast still 38.8% with 10 mA (1.73 V highest), so the fall side is not what holds the output up after the power-up; not understood yet |
 
 The step table of attempt 2 (step_paths on the scratch copy, tt, schematic) shows the path doing what
@@ -217,7 +217,7 @@ point and its margins (attempt 12). The order of work this sets for the next ver
 
 The transistor path of attempt 13 shows that the step can be held below 250 mV at tt without a dead zone in the error: a dV/dt path whose rest current is subtracted leaves the small-signal loop alone, and its mirrors, a few um wide, turn on within a few ns. What it lacks is a condition on the output's level. A path proportional to dVOUT/dt cannot tell a dip below the set point from a fall towards it, so it fights the output coming down from any overshoot at the rate the load sets, and its threshold in V/us cannot be both below the step's first 20 ns and above the unloaded fall at 3.3 V. The next version gates each side by the error's sign through a pair of its own, and makes the mirrors' copy errors independent of VIN (cascodes, or the 2 um lengths tried last), so that one threshold holds from 1.5 to 3.3 V.
 
-Gating each side by the error's sign (attempt 15) lets the path regulate from 1.5 to 3.3 V, and on the cell with the undegenerated main loop its best set meets the step's budget at tt, 1.8 V: 156 and 179 mV at 100 and 0 pF, GATE at about 5 V/us both ways, with a rise-side copy that pulls N1 down so that M12 lets GATE go. Two things keep it out of the cell. The gate adds a finite threshold, so a fast fall above the set point (10 mA after the power-up's overshoot) still drives the fall side, and the output hangs at 1.69 V; the gate has to switch the fall side's output off, not raise its threshold. And with the path the loop bench finds no operating point at 3.3 V. The release still reaches 1.76 V, as the rise side is class A (8 uA of rest current times the mirror); a PMOS common gate beside the NMOS one would make it class AB.
+Gating each side by the error's sign (attempt 15) lets the path regulate from 1.5 to 3.3 V, and on the cell with the undegenerated main loop its best set meets the step's budget at tt, 1.8 V: 156 and 179 mV at 100 and 0 pF, GATE at about 5 V/us both ways, with a rise-side copy that pulls N1 down so that M12 lets GATE go. Two things keep it out of the cell. After the 10 us power-up with 10 mA the output hangs at 1.69 V. The gate only raises the fall side's threshold, but a gate that takes the fall side's input away while VOUT is high (attempt 16) left the output at 1.73 V, so the cause is elsewhere in the path and still open. And with the path the loop bench finds no operating point at 3.3 V. The release still reaches 1.76 V, as the rise side is class A (8 uA of rest current times the mirror); a PMOS common gate beside the NMOS one would make it class AB.
 
 ### The undegenerated main loop in the cell
 

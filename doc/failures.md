@@ -322,10 +322,9 @@ is in cells/ea.sch yet; doc/design.md has their figures.
 - **A dV/dt path with no level condition holds the output up.** The class-A common-gate path of attempt
   13 opposed every fall of VOUT faster than its threshold (0.8 V/us), and 0.1 mA into 100 pF falls
   faster, so at 3.3 V with no load capacitance VOUT stayed near VIN after power-up. Gating each side by
-  the error's sign (attempt 15) cured that case, but the gate only raises the fall side's threshold
-  by a few uA: 10 mA after the power-up's overshoot pulls VOUT down at 40 V/us and the fall side still
-  fires, so the output hung at 1.69 V (power_up_fast 40%). Open: the gate has to switch the fall side's
-  output off while VOUT is above its set point.
+  the error's sign (attempt 15) cured that case. After the 10 us power-up with 10 mA the gated path
+  still left the output at 1.69 V (power_up_fast 40%), and a gate that takes the fall side's input
+  away while VOUT is high (attempt 16) did not change it (1.73 V). Open: the cause is not found yet.
 - **The copies of a short mirror move with VIN.** With 0.5 um PMOS copies the path's subtraction margins
   (25% of the rest current) held at 1.8 V and were eaten at 3.3 V by channel-length modulation, so the
   fall side rested half on and limit-cycled. 2 um copies and a level-gated threshold removed it.
