@@ -4,7 +4,7 @@ Design review
 Three rounds of cases were found by reading. The first (R1 to R11) worked cases through the plan's
 loop, start-up, headroom and budgets before any circuit existed; the second (S1 to S5) read the plan
 and the specification again; the third (F1 to F11) read the first whole regulator's netlists, benches,
-sign-off logs and one load-step waveform; the fourth (G1 to G4) read the drawn, extracted ea with its
+sign-off logs and one load-step waveform; the fourth (G1 to G5) read the drawn, extracted ea with its
 load-step waveforms. Each case below held for the plan. Status is that of the schematic at typical unless
 a corner is named; rows still missed stand in signoff/pending with their figures.
 
@@ -208,3 +208,9 @@ a corner is named; rows still missed stand in signoff/pending with their figures
      - stage 2's pull-down sized for GATE's floor at 1.48 V hot, or W from the budget; the runs traced it to the PMOS load mirror's diode, widened from 16 to 32 um a side
      - dropout row
      - fixed: the cause was stage 1's folding stack, not stage 2; the load mirror at 32 um a side gives 166 to 269 mV at every corner (CI, extracted ea)
+   * - G5
+     - Datasheet silent on VIN's source and slew and PD's edges; README quotes model figures no longer given
+     - medium
+     - Operating conditions and Ports name the benches' conditions
+     - doc/datasheet.md, README
+     - fixed in the documents

@@ -403,6 +403,12 @@ def datasheet(notavo_path, ea_path, root=ROOT, run="CI", values=None):
     add("| Quantity | Range |")
     add("|---|---|")
     add("| Input VIN | 1.5 to 3.3 V |")
+    add("| Source of VIN | 1 Ohm, as every bench feeds it; the loop's figures hold with that source. From a "
+        "stiffer one the phase margin at 3.3 V, 20 mA and no load capacitance falls below 45 deg at tt "
+        "(also from 0.5 Ohm) and at ss, -40 C |")
+    add("| Rate of change of VIN | no faster than the benches' 1 ms power-up ramp (0 to VIN in 1 ms). "
+        "Faster changes within the range, a few hundred millivolts in 1 us or a 10 us power-up, drive VOUT "
+        "towards VIN on a rise and towards 0 V on a fall |")
     add("| Output VOUT | 1.2 V, sensed at VSNS through the divider |")
     add("| Reference VREF | 0.6 V, through 10 kOhm and 10 pF in the benches |")
     add("| Load current | 0 to 20 mA |")

@@ -22,13 +22,15 @@ Notavo is a capacitor-less low-dropout regulator on IHP SG13G2. It takes a batte
 | VOUT | output | 1.2 V | force node: pass device, feedforward, own 150 pF |
 | VSNS | input | 1.2 V | sense node: the divider; tie to VOUT at the load |
 | VREF | input | 0.6 V | the chip's reference |
-| PD | input | 0 or VIN | 1 powers down |
+| PD | input | 0 or VIN, from a logic output with edges of about 10 ns, as the benches drive it (through 1 kOhm) | 1 powers down; a slower edge, of microseconds, lifts VOUT towards VIN before the regulator powers down |
 
 ## Operating conditions
 
 | Quantity | Range |
 |---|---|
 | Input VIN | 1.5 to 3.3 V |
+| Source of VIN | 1 Ohm, as every bench feeds it; the loop's figures hold with that source. From a stiffer one the phase margin at 3.3 V, 20 mA and no load capacitance falls below 45 deg at tt (also from 0.5 Ohm) and at ss, -40 C |
+| Rate of change of VIN | no faster than the benches' 1 ms power-up ramp (0 to VIN in 1 ms). Faster changes within the range, a few hundred millivolts in 1 us or a 10 us power-up, drive VOUT towards VIN on a rise and towards 0 V on a fall |
 | Output VOUT | 1.2 V, sensed at VSNS through the divider |
 | Reference VREF | 0.6 V, through 10 kOhm and 10 pF in the benches |
 | Load current | 0 to 20 mA |

@@ -455,9 +455,12 @@ part of CI. Results of its run on the schematic in this revision:
 | ff devices, wcs passives, 1.8 V, 27 C | 0.90 uA, SS 0.96 V | 0.80% | 0.03 uA |
 | ss devices, bcs passives, 1.8 V, 27 C | 1.21 uA, SS 1.15 V | 0.40% | 0.03 uA |
 
-Every block works at every crossing, and every row is met. The first run, before the benches started
-unpowered, found no operating point at the slow and cold crossing; that was the solver (see F4 in
-doc/failures.md), not the circuit.
+Every block works at every crossing, and the rows of these three benches are met there. The 10 us power-
+up (benches/power_up.sp), not among the benches of this run, fails at the slow and cold crossing with
+3.3 V: with no load, VOUT follows VIN up the ramp and is still far above 1.2 V 20 us after it, as only
+the divider and the sink take it down. The first run, before the benches started unpowered, found no
+operating point at the slow and cold crossing; that was the solver (see F4 in doc/failures.md), not the
+circuit.
 
 ## Cells
 
