@@ -212,5 +212,5 @@ a corner is named; rows still missed stand in signoff/pending with their figures
      - Datasheet silent on VIN's source and slew and PD's edges; README quotes model figures no longer given
      - medium
      - Operating conditions and Ports name the benches' conditions
-     - doc/datasheet.md, README
-     - fixed in the documents
+     - make datasheet; no bench runs them
+     - documented; the behaviour stays open in signoff/pending

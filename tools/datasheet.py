@@ -403,7 +403,7 @@ def datasheet(notavo_path, ea_path, root=ROOT, run="CI", values=None):
     add("| Quantity | Range |")
     add("|---|---|")
     add("| Input VIN | 1.5 to 3.3 V |")
-    add("| Source of VIN | 1 Ohm, as every bench feeds it; the loop's figures hold with that source. From a "
+    add("| Source of VIN | 1 Ohm, as every bench feeds it; the loop's figures are measured with that source. From a "
         "stiffer one the phase margin at 3.3 V, 20 mA and no load capacitance falls below 45 deg at tt "
         "(also from 0.5 Ohm) and at ss, -40 C |")
     add("| Rate of change of VIN | no faster than the benches' 1 ms power-up ramp (0 to VIN in 1 ms). "
